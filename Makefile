@@ -1,0 +1,69 @@
+# ugshiftguard build
+
+CELLS := usg_tap_1 usg_endcap_1 usg_vote3_1 usg_ckpair_1
+BUILD := build
+KIT := $(PDK_ROOT)/ihp-sg13g2
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+KIT_FILES := $(MAGICRC) \
+	$(KIT)/libs.tech/xschem/xschemrc \
+	$(KIT)/libs.tech/xschem/sg13g2_pr/sg13_hv_nmos.sym \
+	$(KIT)/libs.tech/xschem/sg13g2_pr/sg13_hv_pmos.sym \
+	$(KIT)/libs.tech/netgen/ihp-sg13g2_setup.tcl \
+	$(KIT)/libs.tech/ngspice/models/cornerMOShv.lib \
+	$(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+TOOLS := tclsh magic netgen ngspice xschem klayout openroad signoff
+STEP := sh tools/step.sh $(BUILD)/steps.txt
+
+SCHEMATICS := $(CELLS:%=$(BUILD)/schematic/%.spice)
+LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
+
+.PHONY: all test tests setup views schematics layouts lef update-lef signoff clean
+.DELETE_ON_ERROR:
+
+all: views signoff
+
+# Tools, kit and tests
+setup:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
+	@test -d "$(KIT)" || { echo "make: no kit at $(KIT)" >&2; exit 1; }
+	@for file in $(KIT_FILES); do \
+		test -f $$file || { echo "make: kit file $$file is missing" >&2; exit 1; }; \
+	done
+	@for tool in $(TOOLS); do \
+		command -v $$tool >/dev/null 2>&1 || { echo "make: tool $$tool is not on PATH" >&2; exit 1; }; \
+	done
+	@mkdir -p $(BUILD)/log
+
+test: tests
+	$(MAKE) all
+
+tests: setup
+	@$(STEP) tests tclsh tests/run.tcl
+
+# Views
+views: schematics layouts lef
+
+schematics: $(SCHEMATICS)
+
+layouts: $(LAYOUTS)
+
+lef: layouts
+
+# Copy the rebuilt LEF views over the committed ones
+update-lef: layouts
+	@for cell in $(CELLS); do cp $(BUILD)/lef/$$cell.lef lef/$$cell.lef; echo "update-lef: lef/$$cell.lef"; done
+
+$(BUILD)/schematic/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.tcl | setup
+	@$(STEP) schematic.$* tclsh xschem/netlist.tcl $* $(BUILD)/schematic
+
+$(BUILD)/gds/%.gds: magic/%.tcl magic/build.tcl magic/draw.tcl magic/row.tcl | setup
+	@echo "layout: $*"
+	@CELL=$* BUILD=$(BUILD) $(STEP) layout.$* magic -dnull -noconsole -rcfile $(MAGICRC) magic/build.tcl \
+		> $(BUILD)/log/$*.magic.log 2>&1 || { cat $(BUILD)/log/$*.magic.log; exit 1; }
+
+# Sign-off
+signoff: views
+	@$(STEP) signoff signoff run signoff/shiftguard.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,204 @@
+Row template
+============
+
+Every cell of the library is drawn to one row on the kit's thick-oxide
+devices ``sg13_hv_nmos`` and ``sg13_hv_pmos``. This page gives each value of
+the row and the arithmetic behind it, so that you can draw a new cell that
+abuts every existing one in any flip. The values live in ``magic/row.tcl``,
+and the drawing procedures in ``magic/draw.tcl`` apply them. Rules are those
+of "SG13G2 Layout Rules", Rev. 0.4, cited by section.
+
+Values
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Item
+     - Value
+     - Source
+   * - Site ``usg_site``
+     - 0.48 x 7.56 um
+     - Metal2 pitch of the kit's technology LEF, and 18 Metal1 tracks
+   * - Rails
+     - Metal1, 0.60 um wide
+     - Centred on the bottom (VSS) and top (VDD) cell edges
+   * - NWell
+     - 3.78 um to the top edge
+     - Full cell width
+   * - NMOS diffusion
+     - at or below 3.16 um
+     - NW.d1 (5.1)
+   * - PMOS diffusion
+     - 4.40 um to 6.94 um
+     - NW.c1 (5.1)
+   * - Gate length
+     - 0.45 um, both devices
+     - Gat.a3 and Gat.a4 (5.8)
+   * - Contacted gate pitch
+     - 0.83 um
+     - Gat.a3, Cnt.f and Cnt.a (5.14)
+   * - Diffusion to a cell side
+     - 0.105 um at least
+     - Half of Act.b (5.5)
+   * - ThickGateOx
+     - The whole cell box
+     - TGO.e and TGO.f (5.7)
+   * - pSD
+     - The NWell half, edge to edge
+     - pSD.b (5.10)
+   * - Tap cell
+     - 3 sites, 1.44 um
+     - Area limit, with the rails
+   * - End cell
+     - 2 sites, 0.96 um
+     - NW.c1 and TGO.a at the row end
+   * - Tap pitch
+     - 38.40 um, 80 sites
+     - LU.a and LU.b (7.2)
+
+Site and height
+---------------
+
+The site is one Metal2 track wide, 0.48 um, which is the vertical pitch of
+the kit's technology LEF. Its height is 18 Metal1 tracks of 0.42 um, 7.56 um,
+twice the kit's own 3.78 um row. The extra height pays for the 0.62 um well
+margins of the thick-oxide rules and for a band of horizontal Metal1 tracks
+between the NMOS and PMOS diffusions, where the gates are contacted.
+
+Rows are flipped in pairs, so that two rows share each rail. Each rail is
+0.60 um wide and centred on the cell edge, so 0.30 um lies inside the cell and
+0.30 um hangs over the edge, as the kit's own rails do. The overhang counts in
+the bounding box on which the area rows of the specification are measured, so
+a cell of n sites has a bounding box of 0.48 n x 8.16 um.
+
+Wells and diffusion bands
+-------------------------
+
+NWell runs from y = 3.78 um, the middle of the cell, to the top edge across
+the whole width. NW.c1 and NW.d1 (5.1) each ask for 0.62 um between the well
+edge and thick-oxide diffusion of either type.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Limit
+     - Arithmetic
+   * - Top of NMOS diffusion
+     - 3.78 - 0.62 = 3.16 um
+   * - Bottom of PMOS diffusion
+     - 3.78 + 0.62 = 4.40 um
+   * - Top of PMOS diffusion
+     - 7.56 - 0.62 = 6.94 um
+
+The third limit is not in the plan. The NWell of a lone cell stops at its top
+edge, and only the flipped row above continues it, so you keep the PMOS
+diffusion and the NWell tie 0.62 um below the top edge. A cell is then clean
+on its own and in any row. Each band can hold a device up to 2.54 um wide.
+
+Thick oxide and implants
+------------------------
+
+ThickGateOx covers the whole cell box, so abutted cells form one region and
+leave no slivers under TGO.e (5.7). Magic draws it from the cell property
+``MASKHINTS_THKOX``, which ``draw::row_layers`` sets to the cell box.
+
+pSD covers the NWell half of every cell, from 3.78 um to the top edge and
+from side to side, through the property ``MASKHINTS_PSD``. Magic would
+otherwise grow pSD 0.18 um around each PMOS diffusion, and two neighbours
+whose diffusions sit at different distances from the shared side would leave
+a gap under the 0.31 um of pSD.b (5.10). The band starts 0.62 um above the
+NMOS diffusion, which meets pSD.d (0.18 um) and pSD.j1 (0.40 um). The tap cell
+cuts a hole 0.03 um around its NWell tie, which meets pSD.d1 and keeps 0.10 um
+to the tie's contacts for Cnt.g1 (5.14).
+
+Gates and pitch
+---------------
+
+The plan allows a PMOS gate of 0.40 um, but both devices are drawn at 0.45 um,
+the NMOS minimum of Gat.a3 (5.8). Shared gates then run as one straight poly
+line through both halves, and every cell keeps one contacted pitch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Arithmetic
+   * - Contacted gate pitch
+     - 0.45 + 2 x 0.11 (Cnt.f) + 0.16 (Cnt.a) = 0.83 um
+   * - Diffusion beyond the outer contact centre
+     - 0.08 + 0.07 (Cnt.c) = 0.15 um
+   * - Gate space
+     - 0.83 - 0.45 = 0.38 um, above the 0.25 um of Gat.b1
+
+Pins
+----
+
+Signal pins are on Metal1. Each covers at least one crossing of a Metal2
+track at x = 0.24 + 0.48 k um with a Metal1 track at y = 0.21 + 0.42 k um,
+with room around it for a Via1 and its Metal1 end cap, so that the router
+reaches every pin from Metal2. The tracks at y = 0.21 um and 7.35 um lie under
+the rails, which leaves 16 signal tracks.
+
+Row ends and side margins
+-------------------------
+
+Diffusion keeps 0.105 um from a cell side, half of Act.b (5.5), so any two
+cells abut. At a row end the NWell and the ThickGateOx stop, and the end cell
+must add enough to cover NW.c1 (0.62 um) and TGO.a (0.27 um) for a neighbour
+whose diffusion is only 0.105 um inside its side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - End cell width
+     - Margin at the row end
+   * - One site, 0.48 um
+     - 0.105 + 0.48 = 0.585 um, short of NW.c1
+   * - Two sites, 0.96 um
+     - 0.105 + 0.96 = 1.065 um, meets NW.c1 and TGO.a
+
+Tap pitch
+---------
+
+Every cell but the hardened flip-flop is tapless, and tap cells tie the rows.
+LU.a and LU.b (7.2) allow at most 20 um from any diffusion to a tie of its own
+well. The tap cell is three sites wide with its ties 0.30 um wide in the
+middle, from 0.57 um to 0.87 um. With taps at a pitch P along a row, the
+farthest diffusion lies halfway between the ties of two taps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Arithmetic
+   * - Farthest diffusion
+     - (P - 0.30) / 2 at most 20 um, so P at most 40.30 um
+   * - Pitch chosen
+     - 80 sites, 38.40 um, which gives 19.05 um
+   * - Room between two taps
+     - 38.40 - 1.44 = 36.96 um, 77 sites
+
+A four-site tap would be clean on its own, but its bounding box with the
+rails is 1.92 x 8.16 = 15.67 um2, past the 15 um2 of the tap's area row. The
+three-site tap keeps its ties 0.57 um from its sides and relies on its
+neighbours to continue the NWell, as every cell of a row does.
+
+The widest tapless cell must fit in the 36.96 um between two taps. A
+flip-flop of 50 transistors at the contacted pitch needs about 21 um, which
+fits. The hardened flip-flop carries tie columns of its own beside its DICE
+nodes, so that every diffusion inside it lies within 20 um of a tie, and it
+must still be at most 36.96 um wide to be placed between two taps. Its area
+limit of 480 um2 would allow a cell of 63 um, which no row could place.
+
+DigiBnd
+-------
+
+DigiBnd is not drawn. Its relaxed NWell rules (8.1) would save about 0.6 um
+of height, but they are meant for the kit's own digital libraries, and the
+0.62 um rules give margin at 3.3 V.

@@ -1,0 +1,243 @@
+# Drawing procedures for row cells
+
+namespace eval draw {
+    # Contact and gate geometry (Cnt.a, Cnt.b, Cnt.c, Cnt.f, M1.c1)
+    variable cut 0.16
+    variable cut_space 0.18
+    variable diff_enclosure 0.07
+    variable gate_to_cut 0.11
+    variable metal_endcap 0.05
+    variable poly_endcap 0.18
+    variable gate_pitch 0.83
+
+    # Metal1 width of cell wiring
+    variable wire 0.24
+
+    # Cell under construction
+    variable name ""
+    variable width 0
+    variable class CORE
+}
+
+# Return a coordinate snapped to the 5 nm grid
+proc draw::grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+# Paint one rectangle in microns
+proc draw::rect {layer x1 y1 x2 y2} {
+    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+# Format a box in microns for a cell property
+proc draw::property_box {x1 y1 x2 y2} {
+    set values {}
+    foreach value [list $x1 $y1 $x2 $y2] {
+        lappend values [grid $value]
+    }
+    return $values
+}
+
+# Paint a Metal1 wire between two points, square ends
+proc draw::wire {x1 y1 x2 y2 {width ""}} {
+    variable wire
+    if {$width eq ""} {set width $wire}
+    set half [expr {$width / 2.0}]
+    rect metal1 [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Paint a poly wire between two points
+proc draw::poly_wire {x1 y1 x2 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect poly [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Paint a column of diffusion contacts centred on x
+proc draw::cut_column {type x y1 y2} {
+    variable cut
+    variable metal_endcap
+    set half [expr {$cut / 2.0}]
+    rect $type [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    rect metal1 [expr {$x - $half}] [expr {$y1 - $metal_endcap}] \
+        [expr {$x + $half}] [expr {$y2 + $metal_endcap}]
+}
+
+# Paint one poly contact centred on a point, Metal1 capped along x
+proc draw::poly_cut {x y} {
+    variable cut
+    variable metal_endcap
+    variable diff_enclosure
+    set half [expr {$cut / 2.0}]
+    set pad [expr {$half + $diff_enclosure}]
+    rect poly [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect polycont [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set cap [expr {$half + $metal_endcap}]
+    rect metal1 [expr {$x - $cap}] [expr {$y - $half}] [expr {$x + $cap}] [expr {$y + $half}]
+}
+
+# Return the x of column i of a device strip that starts at x0
+proc draw::column_x {x0 i} {
+    variable gate_pitch
+    variable cut
+    variable diff_enclosure
+    return [grid [expr {$x0 + $cut / 2.0 + $diff_enclosure + $i * $gate_pitch}]]
+}
+
+# Return the x of the gate to the right of column i
+proc draw::gate_x {x0 i} {
+    variable gate_pitch
+    return [grid [expr {[column_x $x0 $i] + $gate_pitch / 2.0}]]
+}
+
+# Paint a strip of transistors with shared diffusion
+#   kind      n or p
+#   x0        left edge of the diffusion
+#   y1 y2     bottom and top of the diffusion, the channel width between them
+#   columns   one entry per source or drain column: {y1 y2} of its contacts, or {} for none
+#   gates     {bottom top} of each gate's poly, one entry per gap between
+#             columns, or none where another strip draws the shared poly
+proc draw::strip {kind x0 y1 y2 columns gates} {
+    variable gate_pitch
+    variable cut
+    variable diff_enclosure
+    variable name
+    set count [llength $columns]
+    if {[llength $gates] != 0 && [llength $gates] != $count - 1} {
+        error "strip in $name: [llength $gates] gates for $count columns"
+    }
+
+    # Diffusion
+    set diffusion [expr {$kind eq "n" ? "hvndiff" : "hvpdiff"}]
+    set contact [expr {$kind eq "n" ? "hvndc" : "hvpdc"}]
+    set edge [expr {$cut / 2.0 + $diff_enclosure}]
+    rect $diffusion $x0 $y1 [expr {[column_x $x0 [expr {$count - 1}]] + $edge}] $y2
+
+    # Gates
+    set length [expr {$kind eq "n" ? $row::nmos_length : $row::pmos_length}]
+    for {set i 0} {$i < [llength $gates]} {incr i} {
+        set x [gate_x $x0 $i]
+        lassign [lindex $gates $i] bottom top
+        rect poly [expr {$x - $length / 2.0}] $bottom [expr {$x + $length / 2.0}] $top
+    }
+
+    # Contacts
+    for {set i 0} {$i < $count} {incr i} {
+        set span [lindex $columns $i]
+        if {$span eq {}} continue
+        lassign $span bottom top
+        cut_column $contact [column_x $x0 $i] $bottom $top
+    }
+}
+
+# Start a new cell of the given number of sites and its signal ports in order
+proc draw::begin {cell sites {class CORE} {signals {}}} {
+    variable name
+    variable width
+    variable ports
+    set name $cell
+    set ports [concat $signals VDD VSS]
+    set width [row::width $sites]
+    set draw::class $class
+    cellname rename (UNNAMED) $cell
+    puts "draw: $cell, $sites sites, [format %.2f $width] um wide"
+}
+
+# Paint the rails, NWell and the implant and oxide hints of the row
+proc draw::row_layers {{psd_holes {}}} {
+    variable width
+    set height $row::height
+    set half [expr {$row::rail_width / 2.0}]
+
+    # Rails
+    rect metal1 0 [expr {-$half}] $width $half
+    rect metal1 0 [expr {$height - $half}] $width [expr {$height + $half}]
+
+    # NWell
+    rect nwell 0 $row::nwell_bottom $width $height
+
+    # Thick oxide over the whole cell box
+    property MASKHINTS_THKOX [property_box 0 0 $width $height]
+
+    # pSD over the PMOS half, less any holes for NWell ties
+    set bands [subtract_boxes [list 0 $row::nwell_bottom $width $height] $psd_holes]
+    set hint {}
+    foreach band $bands {
+        lappend hint {*}[property_box {*}$band]
+    }
+    property MASKHINTS_PSD $hint
+}
+
+# Split a box into the boxes that remain after cutting out holes
+proc draw::subtract_boxes {outer holes} {
+    set pieces [list $outer]
+    foreach hole $holes {
+        lassign $hole hx1 hy1 hx2 hy2
+        set next {}
+        foreach piece $pieces {
+            lassign $piece x1 y1 x2 y2
+            if {$hx1 >= $x2 || $hx2 <= $x1 || $hy1 >= $y2 || $hy2 <= $y1} {
+                lappend next $piece
+                continue
+            }
+            if {$hy1 > $y1} {lappend next [list $x1 $y1 $x2 $hy1]}
+            if {$hy2 < $y2} {lappend next [list $x1 $hy2 $x2 $y2]}
+            set ya [expr {max($y1, $hy1)}]
+            set yb [expr {min($y2, $hy2)}]
+            if {$hx1 > $x1} {lappend next [list $x1 $ya $hx1 $yb]}
+            if {$hx2 < $x2} {lappend next [list $hx2 $ya $x2 $yb]}
+        }
+        set pieces $next
+    }
+    return $pieces
+}
+
+# Label a Metal1 pin and give it its LEF direction and use
+proc draw::pin {pin_name x1 y1 x2 y2 direction {use signal}} {
+    rect metal1 $x1 $y1 $x2 $y2
+    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    label $pin_name c metal1
+    port make
+    port class $direction
+    port use $use
+}
+
+# Label an inner net on Metal1 at a point
+proc draw::net_label {net_name x y} {
+    box [grid $x] [grid $y] [grid $x] [grid $y]
+    label $net_name c metal1
+}
+
+# Fix the cell box and the LEF properties
+proc draw::finish {} {
+    variable name
+    variable width
+    variable class
+
+    # Label the rails after the signal pins, so the LEF lists them last
+    set half [expr {$row::rail_width / 2.0}]
+    set height $row::height
+    pin VDD 0 [expr {$height - $half}] $width [expr {$height + $half}] inout power
+    pin VSS 0 [expr {-$half}] $width $half inout ground
+
+    # Number the ports in the schematic's order
+    variable ports
+    set index 1
+    foreach port_name $ports {
+        port $port_name index [expr {$index + 100}]
+        incr index
+    }
+    set index 1
+    foreach port_name $ports {
+        port $port_name index $index
+        incr index
+    }
+
+    property FIXED_BBOX [property_box 0 0 $width $row::height]
+    property LEFclass $class
+    property LEFsite usg_site
+    property LEFsymmetry "X Y"
+    box 0 0 [grid $width] $row::height
+}

@@ -1,0 +1,4 @@
+# Runner case that stops
+
+# Unknown command
+no_such_command

@@ -1,0 +1,7 @@
+# Runner case with one failing test
+
+# Equal values
+test case.equal {expr {1 + 1}} 2
+
+# Unequal values
+test case.unequal {expr {1 + 1}} 3

@@ -1,0 +1,69 @@
+# Tcl test runner
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set files $argv
+if {[llength $files] == 0} {
+    set files [lsort [glob -nocomplain -directory [file join $root tests] *_test.tcl]]
+}
+if {[llength $files] == 0} {
+    puts "run: no test files found"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+
+set passed 0
+set failed 0
+
+# Record one result
+proc record {ok name {detail ""}} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "  pass $name"
+    } else {
+        incr failed
+        puts "  FAIL $name $detail"
+    }
+}
+
+# Compare a script's result with the expected value
+proc check_result {child name script expected} {
+    if {[catch {$child eval $script} result]} {
+        record 0 $name "raised: $result"
+    } elseif {$result ne $expected} {
+        record 0 $name "gave {$result}, expected {$expected}"
+    } else {
+        record 1 $name
+    }
+}
+
+# Expect a script to raise an error that matches a pattern
+proc check_error {child name script pattern} {
+    if {![catch {$child eval $script} result]} {
+        record 0 $name "gave {$result}, expected an error"
+    } elseif {![string match $pattern $result]} {
+        record 0 $name "raised {$result}, expected {$pattern}"
+    } else {
+        record 1 $name
+    }
+}
+
+# Run each file in its own interpreter
+foreach file $files {
+    puts "file: [file tail $file]"
+    if {![file readable $file]} {
+        record 0 [file tail $file] "cannot be read"
+        continue
+    }
+    set child [interp create]
+    $child eval [list set root $root]
+    $child alias test check_result $child
+    $child alias test_error check_error $child
+    if {[catch {$child eval [list source $file]} message]} {
+        record 0 [file tail $file] "stopped: $message"
+    }
+    interp delete $child
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,2 @@
+module usg_endcap_1 (inout VDD, inout VSS);
+endmodule

@@ -1,0 +1,2 @@
+module usg_tap_1 (inout VDD, inout VSS);
+endmodule

@@ -1,0 +1,85 @@
+# ugshiftguard
+
+ugshiftguard is a thick-oxide (3.3 V) cell library for IHP SG13G2 and a
+single-event-hardened configuration shift register built from it. Every cell
+is drawn on the kit's `sg13_hv_nmos` and `sg13_hv_pmos` devices in rows of the
+project's own site, `usg_site`, and every view is rebuilt from source on each
+run. The row and its arithmetic are in [doc/row.rst](doc/row.rst).
+
+## Quick start
+
+You need the tools below on `PATH` and `PDK_ROOT` pointing at the folder that
+holds `ihp-sg13g2`. Two commands do all the work on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make` | Netlists the schematics, draws the layouts, writes GDS and LEF, and runs `signoff run signoff/shiftguard.toml` |
+| `make test` | Runs the Tcl tests under `tests/`, then `make` |
+
+`make` stops with a message that names a missing tool, an unset `PDK_ROOT` or
+a missing kit file. Built files go under `build/`, which is never committed.
+After a layout change, `make update-lef` copies the rebuilt LEF views into
+`lef/`, and you commit them with the generator.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | The project's sign-off, which the project needs and does not ship |
+| xschem 3.4 | Schematics and symbols, the source of every netlist |
+| Magic 8.3 | Layout generators in Tcl, GDS and LEF |
+| netgen | Layout against schematic, called by `signoff` |
+| ngspice | Simulation of the extracted netlists, called by `signoff` |
+| KLayout | The kit's DRC deck, called by `signoff` |
+| OpenROAD | Placement and routing of the test block, in a later part |
+| Tcl 8.6 | Build scripts and the tests |
+
+No substitute is used. Only a run of `signoff` whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is on the list of open items in `signoff/pending`, which CI prints, and no
+release is cut while that list holds a row.
+
+## Cells
+
+| Cell | Function | Pins | Sites | Area |
+|---|---|---|---|---|
+| `usg_tap_1` | NWell tie to VDD, substrate tie to VSS | VDD, VSS | 3 | 10.89 um2 |
+| `usg_endcap_1` | Row end, closes NWell and ThickGateOx | VDD, VSS | 2 | 7.26 um2 |
+| `usg_vote3_1` | Majority voter, Y = AB + BC + CA | A, B, C, Y, VDD, VSS | 12 | 43.55 um2 |
+| `usg_ckpair_1` | Two independent clock inverters, CKA = CKB = !CK | CK, CKA, CKB, VDD, VSS | 17 | 61.69 um2 |
+
+Area is the cell box, width times 7.56 um. The specification's area rows are
+judged on the layout's bounding box, which adds the rails' 0.30 um overhang at
+top and bottom and any oxide that reaches past a side. The run of
+`signoff run signoff/shiftguard.toml` that `make` starts reports them as
+11.75, 7.83, 48.35 and 68.87 um2.
+
+The voter's first stage is a static CMOS gate of ten devices that computes the
+inverted majority on the net `minority`, and an inverter drives Y. Its NMOS
+devices are 1 um wide and its PMOS devices 2 um, all 0.45 um long.
+
+Each inverter of the clock pair has four NMOS fingers of 1.5 um and four PMOS
+fingers of 2.5 um. They are sized for eight hardened flip-flops on each line,
+taken as 0.25 pF per line, of which about 25 fF is each flip-flop's clock
+input and the rest the spine wiring. The drain diffusions of the two
+inverters are drawn 2.24 um apart, so that one strike cannot reach both lines,
+and the outputs leave on separate Metal1 tracks.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | Schematics and symbols, with an `xschemrc` that points at the kit |
+| `magic/` | Row constants, drawing procedures and one layout generator for each cell |
+| `lef/` | The site and the cells' LEF views, written by Magic and committed |
+| `verilog/` | Functional models |
+| `signoff/` | Sign-off configuration, locked limits and the list of open items |
+| `tests/` | Tcl tests, with `cases/` for inputs written here, `fixtures/` for files taken from elsewhere and `faults/` for planted patches |
+| `tools/` | Build helpers |
+| `doc/` | User guide, with the design review in `doc/design_review.rst` |
+
+## Continuous integration
+
+`.ci/run` installs the Debian packages that the flow calls, runs `make test`,
+prints the open items and the wall time of each step, and fails when a test
+or `signoff run` fails.
