@@ -7,7 +7,7 @@ source $here/draw.tcl
 # Draw one cell and write its Magic, GDS and LEF views
 proc build {here cell out} {
     puts "build: drawing $cell"
-    source $here/$cell.tcl
+    uplevel #0 [list source $here/$cell.tcl]
     draw::finish
 
     # Views

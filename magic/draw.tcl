@@ -8,6 +8,7 @@ namespace eval draw {
     variable gate_to_cut 0.11
     variable metal_endcap 0.05
     variable poly_endcap 0.18
+    variable gate_space 0.25
     variable gate_pitch 0.83
 
     # Metal1 width of cell wiring
@@ -132,6 +133,119 @@ proc draw::strip {kind x0 y1 y2 columns gates} {
     }
 }
 
+# Return the x of each token of a diffusion chain that starts at x0
+#   tokens    c for a contacted column, n for a shared node without contact,
+#             or a number for a gate of that length
+proc draw::chain_positions {x0 tokens} {
+    variable cut
+    variable diff_enclosure
+    variable gate_to_cut
+    variable gate_space
+    if {[lindex $tokens 0] ne "c" || [lindex $tokens end] ne "c"} {
+        error "chain must start and end with a contact: $tokens"
+    }
+    set half [expr {$cut / 2.0}]
+    set x [expr {$x0 + $half + $diff_enclosure}]
+    set positions [list [grid $x]]
+    set previous c
+    set previous_length 0
+    foreach token [lrange $tokens 1 end] {
+        if {$token eq "c"} {
+            if {![string is double $previous]} {error "contact after $previous in $tokens"}
+            set x [expr {$x + $previous_length / 2.0 + $gate_to_cut + $half}]
+        } elseif {$token eq "n"} {
+            if {![string is double $previous]} {error "node after $previous in $tokens"}
+            set x [expr {$x + $previous_length / 2.0 + $gate_space / 2.0}]
+        } elseif {[string is double -strict $token]} {
+            if {$previous eq "c"} {
+                set x [expr {$x + $half + $gate_to_cut + $token / 2.0}]
+            } elseif {$previous eq "n"} {
+                set x [expr {$x + $gate_space / 2.0 + $token / 2.0}]
+            } else {
+                error "two gates without a node between them in $tokens"
+            }
+            set previous_length $token
+        } else {
+            error "unknown chain token $token"
+        }
+        lappend positions [grid $x]
+        set previous $token
+    }
+    return $positions
+}
+
+# Return the right edge of the diffusion of a chain
+proc draw::chain_end {x0 tokens} {
+    variable cut
+    variable diff_enclosure
+    return [grid [expr {[lindex [chain_positions $x0 $tokens] end] + $cut / 2.0 + $diff_enclosure}]]
+}
+
+# Paint the diffusion and contacts of a chain, return its positions
+proc draw::chain {kind x0 y1 y2 tokens} {
+    variable diff_enclosure
+    set positions [chain_positions $x0 $tokens]
+    set diffusion [expr {$kind eq "n" ? "hvndiff" : "hvpdiff"}]
+    set contact [expr {$kind eq "n" ? "hvndc" : "hvpdc"}]
+    rect $diffusion $x0 $y1 [chain_end $x0 $tokens] $y2
+    foreach token $tokens x $positions {
+        if {$token eq "c"} {
+            cut_column $contact $x [expr {$y1 + $diff_enclosure}] [expr {$y2 - $diff_enclosure}]
+        }
+    }
+    return $positions
+}
+
+# Paint a gate of length l between two heights
+proc draw::gate {x length y1 y2} {
+    rect poly [expr {$x - $length / 2.0}] $y1 [expr {$x + $length / 2.0}] $y2
+}
+
+# Paint a poly contact with a Metal1 pad large enough to stand alone (M1.d)
+proc draw::gate_contact {x y} {
+    variable cut
+    variable diff_enclosure
+    set half [expr {$cut / 2.0}]
+    set pad [expr {$half + $diff_enclosure}]
+    rect poly [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect polycont [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.16}] [expr {$x + 0.145}] [expr {$y + 0.16}]
+}
+
+# Paint a Via1 with its Metal1 and Metal2 enclosures
+#   on_strap  the via sits on a vertical Metal1 strap that gives its end cap
+proc draw::via {x y {on_strap 0}} {
+    if {$on_strap} {
+        rect metal1 [expr {$x - 0.11}] [expr {$y - 0.145}] [expr {$x + 0.11}] [expr {$y + 0.145}]
+    } else {
+        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.155}] [expr {$x + 0.145}] [expr {$y + 0.155}]
+    }
+    rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    rect metal2 [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.145}] [expr {$y + 0.10}]
+}
+
+# Paint a horizontal Metal2 track between two via centres
+proc draw::track {x1 x2 y} {
+    rect metal2 [expr {min($x1, $x2) - 0.145}] [expr {$y - 0.10}] [expr {max($x1, $x2) + 0.145}] [expr {$y + 0.10}]
+}
+
+# Paint a vertical Metal1 strap of contact width
+proc draw::strap {x y1 y2} {
+    variable cut
+    set half [expr {$cut / 2.0}]
+    rect metal1 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# Paint a substrate tie column to VSS
+proc draw::substrate_tie {x bottom top} {
+    variable cut
+    variable diff_enclosure
+    set half [expr {$cut / 2.0 + $diff_enclosure}]
+    rect hvpsd [expr {$x - $half}] $bottom [expr {$x + $half}] $top
+    cut_column hvpsc $x [expr {$bottom + $diff_enclosure}] [expr {$top - $diff_enclosure}]
+    strap $x 0 $top
+}
+
 # Start a new cell of the given number of sites and its signal ports in order
 proc draw::begin {cell sites {class CORE} {signals {}}} {
     variable name
@@ -162,7 +276,7 @@ proc draw::row_layers {{psd_holes {}}} {
     property MASKHINTS_THKOX [property_box 0 0 $width $height]
 
     # pSD over the PMOS half, less any holes for NWell ties
-    set bands [subtract_boxes [list 0 $row::nwell_bottom $width $height] $psd_holes]
+    set bands [band_pieces [list 0 $row::nwell_bottom $width $height] $psd_holes]
     set hint {}
     foreach band $bands {
         lappend hint {*}[property_box {*}$band]
@@ -170,27 +284,30 @@ proc draw::row_layers {{psd_holes {}}} {
     property MASKHINTS_PSD $hint
 }
 
-# Split a box into the boxes that remain after cutting out holes
-proc draw::subtract_boxes {outer holes} {
-    set pieces [list $outer]
-    foreach hole $holes {
+# Cover a box less some holes with rectangles that overlap their neighbours.
+# Magic 8.3.629 drops rectangles of a multi-rectangle mask hint that only
+# touch one another, so each piece reaches into the next by the overlap.
+#   holes     boxes inside the box, apart from each other along x
+proc draw::band_pieces {outer holes {overlap 0.1}} {
+    lassign $outer x1 y1 x2 y2
+    set pieces {}
+    set left $x1
+    foreach hole [lsort -real -index 0 $holes] {
         lassign $hole hx1 hy1 hx2 hy2
-        set next {}
-        foreach piece $pieces {
-            lassign $piece x1 y1 x2 y2
-            if {$hx1 >= $x2 || $hx2 <= $x1 || $hy1 >= $y2 || $hy2 <= $y1} {
-                lappend next $piece
-                continue
-            }
-            if {$hy1 > $y1} {lappend next [list $x1 $y1 $x2 $hy1]}
-            if {$hy2 < $y2} {lappend next [list $x1 $hy2 $x2 $y2]}
-            set ya [expr {max($y1, $hy1)}]
-            set yb [expr {min($y2, $hy2)}]
-            if {$hx1 > $x1} {lappend next [list $x1 $ya $hx1 $yb]}
-            if {$hx2 < $x2} {lappend next [list $hx2 $ya $x2 $yb]}
+        if {$hx1 <= $x1 || $hx2 >= $x2 || $hy1 < $y1 || $hy2 > $y2} {
+            error "hole $hole is not inside $outer"
         }
-        set pieces $next
+        if {$hx1 < $left} {error "hole $hole overlaps the one before it"}
+
+        # Full-height slab before the hole, then the pieces under and over it
+        if {$hx1 > $left} {lappend pieces [list $left $y1 $hx1 $y2]}
+        set a [expr {max($x1, $hx1 - $overlap)}]
+        set b [expr {min($x2, $hx2 + $overlap)}]
+        if {$hy1 > $y1} {lappend pieces [list $a $y1 $b $hy1]}
+        if {$hy2 < $y2} {lappend pieces [list $a $hy2 $b $y2]}
+        set left $hx2
     }
+    lappend pieces [list $left $y1 $x2 $y2]
     return $pieces
 }
 

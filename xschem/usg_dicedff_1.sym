@@ -1,0 +1,41 @@
+v {xschem version=3.4.7 file_version=1.2
+* DICE flip-flop symbol
+}
+G {}
+K {type=subcircuit
+format="@name @@D @@CKA @@CKB @@QA @@QB @@QC @@VDD @@VSS @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 60 -60 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -60 {}
+L 4 -80 -20 -60 -20 {}
+L 4 -80 0 -60 0 {}
+L 4 -80 20 -60 20 {}
+L 4 60 -20 80 -20 {}
+L 4 60 0 80 0 {}
+L 4 60 20 80 20 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=D dir=in}
+B 5 -82.5 -2.5 -77.5 2.5 {name=CKA dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=CKB dir=in}
+B 5 77.5 -22.5 82.5 -17.5 {name=QA dir=out}
+B 5 77.5 -2.5 82.5 2.5 {name=QB dir=out}
+B 5 77.5 17.5 82.5 22.5 {name=QC dir=out}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+T {@symname} 0 -35 0 0 0.25 0.25 {hcenter=true vcenter=true}
+T {@name} 65 -75 0 0 0.2 0.2 {}
+T {D} -55 -25 0 0 0.2 0.2 {}
+T {CKA} -55 -5 0 0 0.2 0.2 {}
+T {CKB} -55 15 0 0 0.2 0.2 {}
+T {QA} 55 -25 0 1 0.2 0.2 {}
+T {QB} 55 -5 0 1 0.2 0.2 {}
+T {QC} 55 15 0 1 0.2 0.2 {}
+T {VDD} 0 -55 0 0 0.2 0.2 {hcenter=true}
+T {VSS} 0 45 0 0 0.2 0.2 {hcenter=true}
