@@ -17,7 +17,7 @@ STEP := sh tools/step.sh $(BUILD)/steps.txt
 SCHEMATICS := $(CELLS:%=$(BUILD)/schematic/%.spice)
 LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all test tests setup views schematics layouts lef update-lef signoff clean
+.PHONY: all test tests setup views schematics layouts lef update-lef extracted signoff clean
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -37,7 +37,7 @@ setup:
 test: tests
 	$(MAKE) all
 
-tests: setup
+tests: setup schematics
 	@$(STEP) tests tclsh tests/run.tcl
 
 # Views
@@ -61,8 +61,12 @@ $(BUILD)/gds/%.gds: magic/%.tcl magic/build.tcl magic/draw.tcl magic/row.tcl | s
 	@CELL=$* BUILD=$(BUILD) $(STEP) layout.$* magic -dnull -noconsole -rcfile $(MAGICRC) magic/build.tcl \
 		> $(BUILD)/log/$*.magic.log 2>&1 || { cat $(BUILD)/log/$*.magic.log; exit 1; }
 
+# Extracted netlists that the benches read
+extracted: views
+	@$(STEP) extract signoff extract signoff/shiftguard.toml
+
 # Sign-off
-signoff: views
+signoff: views extracted
 	@$(STEP) signoff signoff run signoff/shiftguard.toml
 
 clean:

@@ -16,9 +16,10 @@ Findings
 
 The library is built in parts. The first part, "Row template and first cells",
 holds the row template and the tap, end, voter and clock pair cells, with
-sign-off in CI, and is what exists now. The later parts named in the table are
-"Hardened flip-flop", "Routed block", "Strike study" and "Layout proofs", and
-"Layout proofs" is not yet filed as a part.
+sign-off in CI. The second, "Hardened flip-flop", adds ``usg_dicedff_1`` and
+its capture bench. Both exist now. The later parts named in the table are
+"Routed block", "Strike study" and "Layout proofs", and "Layout proofs" is
+not yet filed as a part.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +54,10 @@ sign-off in CI, and is what exists now. The later parts named in the table are
        node (rule I3), and show the write margin at ss with mismatch.
      - The ``capture_mismatch`` row with 30 mismatch samples, and the logic
        check of ``signoff`` at tt and ss
-     - Hardened flip-flop, not built yet
+     - Hardened flip-flop. Each slave node is written by its own PMOS stack
+       from one master node. The capture bench fails no write at tt, at ss
+       and in 30 mismatch samples at tt, and the logic check passes at tt and
+       ss.
    * - DR3, the joined-input fault was never caught
      - High
      - With the input lines of X0 and X2 joined and the latch holding, a strike
@@ -115,7 +119,10 @@ sign-off in CI, and is what exists now. The later parts named in the table are
      - The logic and liberty checks of ``signoff`` on ``usg_dicedff_1``, with a
        ``tool:`` row and the smallest own check if the command cannot model
        the pair
-     - Hardened flip-flop, not built yet
+     - Hardened flip-flop. The cell captures on the falling edge of CKA and
+       CKB, its entry holds the pins equal, and the logic check passes at tt
+       and ss with a model in which the pair captures together. The liberty
+       check waits for the characterisation of the cells.
    * - DR8, the strike bench broke the CI budget
      - High
      - One 60 ns run of the 600-device macro took 23.5 s, and 480 runs at two
@@ -141,9 +148,12 @@ sign-off in CI, and is what exists now. The later parts named in the table are
        LU.b) with room left for the widest cell.
      - The tap pitch arithmetic in "Row template", section "Tap pitch", and the
        kit's LU.a and LU.b rules on the routed block and on the macro
-     - Row template and first cells gives the arithmetic. Routed block runs
-       LU.a and LU.b on the block and is not built yet, and the macro follows
-       later.
+     - Row template and first cells gives the arithmetic. The flip-flop is
+       29.28 um wide and fits between two taps, with substrate tie columns
+       beside its DICE nodes. Its NWell ties come from the tap cells, because
+       a pSD hole inside the cell needs a mask hint that Magic writes
+       incompletely there. Routed block runs LU.a and LU.b on the block and
+       is not built yet, and the macro follows later.
    * - DR10, single-node outputs let one strike move two voter inputs
      - Medium
      - Any three of the four slave nodes include neighbours. A struck node
@@ -155,7 +165,9 @@ sign-off in CI, and is what exists now. The later parts named in the table are
        bench at ss shows that the sizing keeps the neighbour below the driver's
        threshold.
      - The strike bench's voted-output rule at tt and ss on every slave node
-     - Strike study and Hardened flip-flop, not built yet
+     - Hardened flip-flop. QA, QB and QC each come from a C-element on the
+       same-state pair Y1 and Y3. The strike bench that shows it after
+       extraction comes with the Strike study and is not built yet.
 
 No covering test of a later part exists yet. Each one stands in the pending
 list of the sign-off configuration until its part lands.

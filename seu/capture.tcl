@@ -1,0 +1,382 @@
+# Capture bench of the hardened flip-flop
+
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+
+namespace eval capture {
+    variable cell usg_dicedff_1
+    variable ports {D CKA CKB QA QB QC VDD VSS}
+    variable data_nodes {X0 X2 Y0 Y2}
+    variable complement_nodes {X1 X3 Y1 Y3}
+    variable outputs {QA QB QC}
+
+    variable clock_cell usg_ckpair_1
+    variable clock_ports {CK CKA CKB VDD VSS}
+    variable clock_path build/extracted/usg_ckpair_1.spice
+
+    # Clock and data timing in ns
+    variable period 10.0
+    variable edge 0.2
+    variable settle 4.0
+    variable writes {0 1 0}
+    variable loads 7
+
+    # Print step in ns. At 0.05 ns the delays land within 2 ps of a
+    # run at 0.01 ns, which takes three times as long.
+    variable step 0.05
+
+    variable deck capture.sp
+    variable log capture.log
+    variable wave capture_wave.txt
+    variable table capture_writes.txt
+}
+
+set bench::name capture
+
+# Return the time in ns of a write's rising CK edge
+proc capture::edge_time {write} {
+    variable period
+    expr {$write * $period}
+}
+
+# Return the time in ns at which a write is judged
+proc capture::judge_time {write} {
+    variable settle
+    expr {[edge_time $write] + $settle}
+}
+
+# Return the simulation's stop time in ns
+proc capture::stop_time {} {
+    variable writes
+    expr {[judge_time [llength $writes]] + 1.0}
+}
+
+# List the nodes a write is judged on, with their probes
+proc capture::probes {} {
+    variable outputs
+    variable data_nodes
+    variable complement_nodes
+    set probes {}
+    foreach node $outputs {
+        dict set probes $node "v([string tolower $node])"
+    }
+    foreach node [concat $data_nodes $complement_nodes] {
+        dict set probes $node "v(xdut.[string tolower $node])"
+    }
+    return [lsort -dictionary -stride 2 $probes]
+}
+
+# Name one level measurement
+proc capture::measure_name {write node} {
+    return "write${write}_[string tolower $node]"
+}
+
+# List every measurement the deck makes
+proc capture::measure_names {} {
+    variable writes
+    set names {}
+    for {set write 1} {$write <= [llength $writes]} {incr write} {
+        foreach node [dict keys [probes]] {
+            lappend names [measure_name $write $node]
+        }
+    }
+    return $names
+}
+
+# Return the level each node holds after a write of a value
+proc capture::expected {node value} {
+    variable complement_nodes
+    if {$node in $complement_nodes} {
+        return [expr {1 - $value}]
+    }
+    return $value
+}
+
+# Write .ic lines that hold a 1 in one flop's latches
+proc capture::hold_one {instance vdd} {
+    variable data_nodes
+    variable complement_nodes
+    set terms {}
+    foreach node [lsort -dictionary [concat $data_nodes $complement_nodes]] {
+        set level [expr {[expected $node 1] ? $vdd : 0}]
+        lappend terms "v($instance.[string tolower $node])=$level"
+    }
+    return ".ic [join $terms]"
+}
+
+# Write the deck
+proc capture::write_deck {path settings flop_order clock_order} {
+    variable cell
+    variable clock_cell
+    variable period
+    variable edge
+    variable writes
+    variable loads
+    variable step
+    variable wave
+
+    set vdd [dict get $settings vdd]
+    set lines {}
+    lappend lines "* Capture bench of $cell, corner [dict get $settings corner]"
+    lappend lines ".include \"[file normalize [dict get $settings header]]\""
+    lappend lines ".include \"[file normalize [dict get $settings netlist]]\""
+    lappend lines ".include \"[file normalize [dict get $settings clock]]\""
+    lappend lines ".options noinit"
+    lappend lines ""
+
+    # Supply and clock, CK rising at each period
+    lappend lines "vvdd vdd 0 $vdd"
+    lappend lines "vvss vss 0 0"
+    set delay [expr {$period / 2.0 - $edge / 2.0}]
+    set width [expr {$period / 2.0 - $edge}]
+    lappend lines "vck ck 0 pulse($vdd 0 ${delay}n ${edge}n ${edge}n ${width}n ${period}n)"
+
+    # Change D mid-way through the CK high phase before each write
+    set points [list 0 $vdd]
+    set previous 1
+    for {set write 1} {$write <= [llength $writes]} {incr write} {
+        set value [lindex $writes [expr {$write - 1}]]
+        set change [expr {[edge_time $write] - 0.75 * $period}]
+        set start [format %g [expr {$change - $edge / 2.0}]]
+        set end [format %g [expr {$change + $edge / 2.0}]]
+        lappend points ${start}n [expr {$previous ? $vdd : 0}] ${end}n [expr {$value ? $vdd : 0}]
+        set previous $value
+    }
+    lappend lines "vd d 0 pwl([join $points])"
+    lappend lines ""
+
+    # Clock pair driving the flop and its seven load flops
+    lappend lines [bench::instance xclock $clock_cell $clock_order \
+        {CK ck CKA cka CKB ckb VDD vdd VSS vss}]
+    set connections {D d CKA cka CKB ckb QA qa QB qb QC qc VDD vdd VSS vss}
+    lappend lines [bench::instance xdut $cell $flop_order $connections]
+    for {set load 1} {$load <= $loads} {incr load} {
+        dict set connections QA qa_load$load
+        dict set connections QB qb_load$load
+        dict set connections QC qc_load$load
+        lappend lines [bench::instance xload$load $cell $flop_order $connections]
+    }
+    lappend lines ""
+
+    # Start every flop holding a 1. The load flops start set as well, so
+    # the operating point needs no gmin stepping.
+    lappend lines [hold_one xdut $vdd]
+    for {set load 1} {$load <= $loads} {incr load} {
+        lappend lines [hold_one xload$load $vdd]
+    }
+    lappend lines ""
+
+    # Measure every node once each write settles
+    for {set write 1} {$write <= [llength $writes]} {incr write} {
+        foreach {node probe} [probes] {
+            lappend lines ".meas tran [measure_name $write $node] find $probe at=[judge_time $write]n"
+        }
+    }
+    lappend lines ""
+
+    # Run and keep CK and QA for the clock to Q delay
+    lappend lines ".control"
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    lappend lines "tran ${step}n [stop_time]n"
+    lappend lines "wrdata $wave v(ck) v(qa)"
+    lappend lines "quit"
+    lappend lines ".endc"
+    lappend lines ".end"
+
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Find a write's clock to Q delay in ps, or why there is none
+proc capture::output_edge {wave write value vdd} {
+    set half [expr {$vdd / 2.0}]
+    set from [expr {$write == 1 ? 0.0 : [judge_time [expr {$write - 1}]] * 1e-9}]
+    set to [expr {[judge_time $write] * 1e-9}]
+    set times [dict get $wave time]
+
+    # Find the single rising CK edge of this write
+    set clock {}
+    foreach crossing [bench::crossings $times [dict get $wave v(ck)] $half $from $to] {
+        if {[lindex $crossing 1] eq "rise"} {
+            lappend clock [lindex $crossing 0]
+        }
+    }
+    if {[llength $clock] != 1} {
+        error "CK rises [llength $clock] times before write $write is judged"
+    }
+
+    # Reject a QA edge ahead of the clock, take the last one after it
+    set direction [expr {$value ? "rise" : "fall"}]
+    set output {}
+    foreach crossing [bench::crossings $times [dict get $wave v(qa)] $half $from $to] {
+        lassign $crossing time sense
+        if {$time < $clock} {
+            return early
+        }
+        if {$sense eq $direction} {
+            set output $time
+        }
+    }
+    if {$output eq ""} {
+        return none
+    }
+    format %.1f [expr {($output - $clock) * 1e12}]
+}
+
+# Judge each write, return one record for each
+proc capture::judge {measures wave vdd} {
+    variable writes
+    set records {}
+    for {set write 1} {$write <= [llength $writes]} {incr write} {
+        set value [lindex $writes [expr {$write - 1}]]
+        set pass 1
+
+        # Check each node against its rail
+        set levels {}
+        foreach node [dict keys [probes]] {
+            set level [dict get $measures [measure_name $write $node]]
+            dict set levels $node $level
+            if {![bench::level_ok $level [expected $node $value] $vdd]} {
+                set pass 0
+            }
+        }
+
+        # Require a QA edge after the clock
+        set delay [output_edge $wave $write $value $vdd]
+        if {![bench::is_number $delay]} {
+            set pass 0
+        }
+        lappend records [dict create write $write value $value levels $levels \
+            delay $delay pass $pass]
+    }
+    return $records
+}
+
+# Write the table of writes
+proc capture::write_table {path settings records} {
+    variable cell
+    set nodes [dict keys [probes]]
+    set channel [open $path w]
+    puts $channel "Writes of $cell at corner [dict get $settings corner],\
+        [dict get $settings vdd] V, [dict get $settings temp] C, [dict get $settings sample], levels in V"
+    puts $channel [format "%-6s %-6s %-8s %s result" write value ck_q_ps \
+        [join [lmap node $nodes {format %6s $node}]]]
+    foreach record $records {
+        set levels [lmap node $nodes {format %6.3f [dict get $record levels $node]}]
+        puts $channel [format "%-6s %-6s %-8s %s %s" [dict get $record write] \
+            [dict get $record value] [dict get $record delay] [join $levels] \
+            [expr {[dict get $record pass] ? "pass" : "fail"}]]
+    }
+    close $channel
+}
+
+# Read the command line
+proc capture::options {arguments} {
+    variable clock_path
+    set clock $clock_path
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments option]
+        switch -- $option {
+            --clock {
+                if {[llength $arguments] == 0} {
+                    error "option --clock needs a path"
+                }
+                set arguments [lassign $arguments clock]
+            }
+            default {
+                error "unknown option $option"
+            }
+        }
+    }
+    return $clock
+}
+
+# Run the bench once
+proc capture::main {arguments} {
+    variable cell
+    variable ports
+    variable data_nodes
+    variable complement_nodes
+    variable clock_cell
+    variable clock_ports
+    variable writes
+    variable deck
+    variable log
+    variable wave
+    variable table
+
+    set clock [options $arguments]
+    set settings [bench::environment {HEADER NETLIST DIR CORNER PROCESS VDD TEMP}]
+    dict set settings clock $clock
+
+    # Name the mismatch sample. signoff sets SIGNOFF_SEED only for a run
+    # with mismatch, so a run without it is at the corner's nominal devices.
+    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+        dict set settings sample "seed $::env(SIGNOFF_SEED)"
+    } else {
+        dict set settings sample "no mismatch"
+    }
+    set corner [dict get $settings corner]
+    set vdd [dict get $settings vdd]
+    if {![bench::is_number $vdd] || $vdd <= 0} {
+        error "SIGNOFF_VDD is not a positive number: $vdd"
+    }
+    if {![file isfile [dict get $settings header]]} {
+        error "header [dict get $settings header] does not exist"
+    }
+
+    # Check both netlists
+    bench::progress "corner $corner, checking netlists"
+    set flop_order [bench::check_netlist [dict get $settings netlist] $cell $ports \
+        [concat $data_nodes $complement_nodes]]
+    set clock_order [bench::check_netlist $clock $clock_cell $clock_ports {CK CKA CKB}]
+
+    # Write the deck in the work folder
+    set folder [dict get $settings dir]
+    file mkdir $folder
+    bench::progress "corner $corner, writing deck [file join $folder $deck]"
+    write_deck [file join $folder $deck] $settings $flop_order $clock_order
+
+    # Simulate
+    bench::progress "corner $corner, process [dict get $settings process],\
+        $vdd V, [dict get $settings temp] C, [dict get $settings sample], running ngspice"
+    set output [bench::run_ngspice $folder $deck $log]
+
+    # Read the results
+    set measures [bench::parse_measures $output [measure_names]]
+    set waveform [bench::read_wave [file join $folder $wave] {v(ck) v(qa)} [expr {[stop_time] * 1e-9}]]
+
+    # Judge and tabulate the writes
+    bench::progress "corner $corner, judging [llength $writes] writes"
+    set records [judge $measures $waveform $vdd]
+    write_table [file join $folder $table] $settings $records
+    set errors 0
+    set delays {}
+    foreach record $records {
+        if {![dict get $record pass]} {
+            incr errors
+            bench::progress "corner $corner, write [dict get $record write] of\
+                [dict get $record value] failed, QA edge [dict get $record delay]"
+        }
+        lappend delays [dict get $record delay]
+    }
+
+    # Print the figures, which signoff names capture.errors and so on
+    bench::figure errors $errors
+    set missing [lmap delay $delays {expr {[bench::is_number $delay] ? [continue] : $delay}}]
+    if {[llength $missing] == 0} {
+        bench::figure clock_to_q_ps [bench::worst $delays]
+    } else {
+        bench::progress "corner $corner, clock to Q left out, [llength $missing]\
+            writes have no QA edge after the clock"
+    }
+}
+
+# Run as a program, not when a test sources the file
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {capture::main $argv} message]} {
+        puts stderr "capture: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,171 @@
+# Capture bench
+
+source [file join $root seu capture.tcl]
+
+set cases [file join $root tests cases capture]
+set schematic [file join $root build schematic usg_dicedff_1.spice]
+set clock [file join $root build schematic usg_ckpair_1.spice]
+set work [file join [file normalize /tmp] usg_capture_[pid]]
+set nodes {X0 X1 X2 X3 Y0 Y1 Y2 Y3}
+
+# Read a whole file
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write the header that signoff would give at tt
+proc write_header {path} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOShv.lib]
+    set channel [open $path w]
+    puts $channel "* Models and temperature at tt"
+    puts $channel ".lib $models mos_tt"
+    puts $channel ".temp 25"
+    close $channel
+}
+
+# Run the bench as signoff does, return its status, figures and last line
+proc run_bench {name netlist args} {
+    set folder [file join $::work $name]
+    file delete -force $folder
+    file mkdir $folder
+    set header [file join $::work header.sp]
+    write_header $header
+
+    # Set the run's environment, with no seed as for nominal models
+    set settings [list HEADER $header NETLIST $netlist DIR $folder CORNER tt \
+        PROCESS tt VDD 3.3 TEMP 25 SEED ""]
+    set saved {}
+    foreach {key value} $settings {
+        set variable SIGNOFF_$key
+        lappend saved $variable [expr {[info exists ::env($variable)] ? $::env($variable) : ""}]
+        if {$value eq ""} {unset -nocomplain ::env($variable)} else {set ::env($variable) $value}
+    }
+
+    # Start in the project root
+    puts "  capture: running the bench on [file tail $netlist] $args"
+    set here [pwd]
+    cd $::root
+    set status 0
+    if {[catch {exec [info nameofexecutable] seu/capture.tcl {*}$args 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] end]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    cd $here
+    foreach {variable value} $saved {
+        if {$value eq ""} {unset -nocomplain ::env($variable)} else {set ::env($variable) $value}
+    }
+
+    # Echo its lines and collect its figures
+    set lines [split [string trim $output] \n]
+    set figures {}
+    foreach line $lines {
+        puts "    $line"
+        if {[regexp {^(\S+) = (\S+)$} $line -> figure value]} {
+            dict set figures $figure $value
+        }
+    }
+    return [dict create status $status figures $figures last [lindex $lines end]]
+}
+
+# Netlist with X2 renamed
+test_error capture.missing_node {
+    bench::check_netlist [file join $cases renamed_x2.spice] usg_dicedff_1 $capture::ports $nodes
+} {netlist */renamed_x2.spice: no device of usg_dicedff_1 reaches node X2}
+
+# Netlist with nothing but a title
+test_error capture.empty_netlist {
+    bench::check_netlist [file join $cases empty.spice] usg_dicedff_1 $capture::ports $nodes
+} {netlist */empty.spice is empty}
+
+# Netlist that does not exist
+test_error capture.missing_netlist {
+    bench::check_netlist [file join $cases no_such_dicedff.spice] usg_dicedff_1 $capture::ports $nodes
+} {netlist */no_such_dicedff.spice does not exist}
+
+# Schematic netlist, in its own port order
+test capture.schematic_ports {
+    bench::check_netlist $schematic usg_dicedff_1 $capture::ports $nodes
+} {D CKA CKB QA QB QC VDD VSS}
+
+# Clock pair netlist that does not exist
+test capture.missing_clock {
+    set run [run_bench missing_clock $schematic --clock [file join $cases no_such_ckpair.spice]]
+    list [dict get $run status] [dict get $run last]
+} [list 1 "capture: netlist [file join $cases no_such_ckpair.spice] does not exist"]
+
+# Clean ngspice output
+test capture.parse_clean {
+    dict size [bench::parse_measures [slurp [file join $cases clean.log]] [capture::measure_names]]
+} 33
+
+# Garbled result line
+test_error capture.parse_garbled {
+    bench::parse_measures [slurp [file join $cases garbled.log]] [capture::measure_names]
+} {unparsed result line "write2_y1 *"}
+
+# Missing measurement
+test_error capture.parse_missing {
+    bench::parse_measures [slurp [file join $cases missing_measure.log]] [capture::measure_names]
+} {measurement write3_qc is missing}
+
+# Error line from a failed measurement
+test_error capture.error_line {
+    bench::check_output "Error: measure  write3_qc  trig(TARG) : out of interval" capture.log
+} {ngspice reported "Error: measure *out of interval", see capture.log}
+
+# A 1 just past and just inside 10% of VDD
+test capture.one_past {bench::level_ok 2.969 1 3.3} 0
+test capture.one_inside {bench::level_ok 2.971 1 3.3} 1
+
+# A 0 just past and just inside 10% of VDD
+test capture.zero_past {bench::level_ok 0.331 0 3.3} 0
+test capture.zero_inside {bench::level_ok 0.329 0 3.3} 1
+
+# Worst clock to Q, in both orders
+test capture.worst_rise_first {bench::worst {1013.4 641.7}} 1013.4
+test capture.worst_fall_first {bench::worst {641.7 1013.4}} 1013.4
+
+# Crossing between two samples
+test capture.crossing {
+    lassign [lindex [bench::crossings {0 1e-9 2e-9} {0 1.0 3.3} 1.65 0 2e-9] 0] time direction
+    list [format %.4e $time] $direction
+} {1.2826e-09 rise}
+
+# Return a waveform of CK rising at 10 ns and QA given at its five times
+proc first_write {output} {
+    dict create time {0 9.9e-9 10.1e-9 10.5e-9 14e-9} v(ck) {0 0 3.3 3.3 3.3} v(qa) $output
+}
+
+# QA falling after the clock
+test capture.edge_after_clock {
+    capture::output_edge [first_write {3.3 3.3 3.3 0 0}] 1 0 3.3
+} 300.0
+
+# QA falling ahead of the clock
+test capture.edge_early {
+    capture::output_edge [first_write {3.3 0 0 0 0}] 1 0 3.3
+} early
+
+# QA that never moves
+test capture.edge_none {
+    capture::output_edge [first_write {3.3 3.3 3.3 3.3 3.3}] 1 0 3.3
+} none
+
+# Whole bench at tt on the schematic netlist
+test capture.schematic_run {
+    set run [run_bench schematic $schematic --clock $clock]
+    set figures [dict get $run figures]
+    list [dict get $run status] [dict get $figures errors] \
+        [bench::is_number [dict get $figures clock_to_q_ps]]
+} {0 0 1}
+
+# Planted netlist with the slave write stacks cut
+test capture.cut_slave_run {
+    set run [run_bench cut_slave_stacks [file join $cases cut_slave_stacks.spice] --clock $clock]
+    list [dict get $run status] [expr {[dict get $run figures errors] > 0}]
+} {0 1}
+
+file delete -force $work

@@ -13,7 +13,7 @@ holds `ihp-sg13g2`. Two commands do all the work on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the schematics, draws the layouts, writes GDS and LEF, and runs `signoff run signoff/shiftguard.toml` |
+| `make` | Netlists the schematics, draws the layouts, writes GDS and LEF, extracts the layouts with `signoff extract`, and runs `signoff run signoff/shiftguard.toml` |
 | `make test` | Runs the Tcl tests under `tests/`, then `make` |
 
 `make` stops with a message that names a missing tool, an unset `PDK_ROOT` or
@@ -47,12 +47,13 @@ release is cut while that list holds a row.
 | `usg_endcap_1` | Row end, closes NWell and ThickGateOx | VDD, VSS | 2 | 7.26 um2 |
 | `usg_vote3_1` | Majority voter, Y = AB + BC + CA | A, B, C, Y, VDD, VSS | 12 | 43.55 um2 |
 | `usg_ckpair_1` | Two independent clock inverters, CKA = CKB = !CK | CK, CKA, CKB, VDD, VSS | 17 | 61.69 um2 |
+| `usg_dicedff_1` | Hardened DICE flip-flop, captures on the falling edge of CKA and CKB | D, CKA, CKB, QA, QB, QC, VDD, VSS | 61 | 221.36 um2 |
 
 Area is the cell box, width times 7.56 um. The specification's area rows are
 judged on the layout's bounding box, which adds the rails' 0.30 um overhang at
 top and bottom and any oxide that reaches past a side. The run of
 `signoff run signoff/shiftguard.toml` that `make` starts reports them as
-11.75, 7.83, 48.35 and 68.87 um2.
+11.75, 7.83, 48.35, 68.87 and 241.13 um2.
 
 The voter's first stage is a static CMOS gate of ten devices that computes the
 inverted majority on the net `minority`, and an inverter drives Y. Its NMOS
@@ -65,6 +66,10 @@ input and the rest the spine wiring. The drain diffusions of the two
 inverters are drawn 2.24 um apart, so that one strike cannot reach both lines,
 and the outputs leave on separate Metal1 tracks.
 
+The hardened flip-flop has its own page, [doc/cells/usg_dicedff_1.rst](doc/cells/usg_dicedff_1.rst),
+with its circuit, the isolation rules it keeps and the figures of its
+`capture` bench.
+
 ## Folders
 
 | Folder | Contents |
@@ -73,10 +78,11 @@ and the outputs leave on separate Metal1 tracks.
 | `magic/` | Row constants, drawing procedures and one layout generator for each cell |
 | `lef/` | The site and the cells' LEF views, written by Magic and committed |
 | `verilog/` | Functional models |
+| `seu/` | Benches of the hardened flip-flop, with their shared procedures |
 | `signoff/` | Sign-off configuration, locked limits and the list of open items |
 | `tests/` | Tcl tests, with `cases/` for inputs written here, `fixtures/` for files taken from elsewhere and `faults/` for planted patches |
 | `tools/` | Build helpers |
-| `doc/` | User guide, with the design review in `doc/design_review.rst` |
+| `doc/` | User guide, with the design review in `doc/design_review.rst` and a page for each complex cell in `doc/cells/` |
 
 ## Continuous integration
 
