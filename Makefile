@@ -1,6 +1,6 @@
 # ugshiftguard build
 
-CELLS := usg_tap_1 usg_endcap_1 usg_vote3_1 usg_ckpair_1 usg_dicedff_1
+CELLS := usg_tap_1 usg_endcap_1 usg_fill_1 usg_fill_2 usg_fill_4 usg_vote3_1 usg_ckpair_1 usg_dicedff_1
 BUILD := build
 KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -12,12 +12,13 @@ KIT_FILES := $(MAGICRC) \
 	$(KIT)/libs.tech/ngspice/models/cornerMOShv.lib \
 	$(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 TOOLS := tclsh magic netgen ngspice xschem klayout openroad signoff
+BLOCK := $(BUILD)/block/usg_blk
 STEP := sh tools/step.sh $(BUILD)/steps.txt
 
 SCHEMATICS := $(CELLS:%=$(BUILD)/schematic/%.spice)
 LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all test tests setup views schematics layouts lef update-lef extracted signoff clean
+.PHONY: all test tests setup views schematics layouts lef update-views block extracted signoff clean
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -32,6 +33,7 @@ setup:
 	@for tool in $(TOOLS); do \
 		command -v $$tool >/dev/null 2>&1 || { echo "make: tool $$tool is not on PATH" >&2; exit 1; }; \
 	done
+	@test -n "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE is not set, point it at a Python with the klayout module" >&2; exit 1; }
 	@mkdir -p $(BUILD)/log
 
 test: tests
@@ -49,9 +51,24 @@ layouts: $(LAYOUTS)
 
 lef: layouts
 
-# Copy the rebuilt LEF views over the committed ones
-update-lef: layouts
-	@for cell in $(CELLS); do cp $(BUILD)/lef/$$cell.lef lef/$$cell.lef; echo "update-lef: lef/$$cell.lef"; done
+# Copy the rebuilt LEF views and the block picture over the committed ones
+update-views: layouts block
+	@for cell in $(CELLS); do cp $(BUILD)/lef/$$cell.lef lef/$$cell.lef; echo "update-views: lef/$$cell.lef"; done
+	@cp $(BLOCK).png doc/images/usg_blk.png
+	@echo "update-views: doc/images/usg_blk.png"
+
+# Routed block: OpenROAD places and routes, Magic writes the GDS
+block: $(BLOCK).gds
+
+$(BLOCK).gds: pnr/block.tcl pnr/usg_blk.v pnr/picture.py magic/block_gds.tcl $(LAYOUTS) | setup
+	@echo "block: placing and routing, log in $(BUILD)/log/block.openroad.log"
+	@$(STEP) block.route openroad -no_init -exit pnr/block.tcl > $(BUILD)/log/block.openroad.log 2>&1 \
+		|| { tail -30 $(BUILD)/log/block.openroad.log; exit 1; }
+	@grep "^block:" $(BUILD)/log/block.openroad.log
+	@grep "^Total wire length =" $(BUILD)/log/block.openroad.log | tail -1
+	@$(STEP) block.gds magic -dnull -noconsole -rcfile $(MAGICRC) magic/block_gds.tcl > $(BUILD)/log/block.magic.log 2>&1 \
+		|| { tail -30 $(BUILD)/log/block.magic.log; exit 1; }
+	@$(STEP) block.picture $(PYTHON_EXE) pnr/picture.py $@ $(BLOCK).png
 
 $(BUILD)/schematic/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.tcl | setup
 	@$(STEP) schematic.$* tclsh xschem/netlist.tcl $* $(BUILD)/schematic
@@ -66,7 +83,7 @@ extracted: views
 	@$(STEP) extract signoff extract signoff/shiftguard.toml
 
 # Sign-off
-signoff: views extracted
+signoff: views extracted block
 	@$(STEP) signoff signoff run signoff/shiftguard.toml
 
 clean:

@@ -17,9 +17,10 @@ Findings
 The library is built in parts. The first part, "Row template and first cells",
 holds the row template and the tap, end, voter and clock pair cells, with
 sign-off in CI. The second, "Hardened flip-flop", adds ``usg_dicedff_1`` and
-its capture bench. Both exist now. The later parts named in the table are
-"Routed block", "Strike study" and "Layout proofs", and "Layout proofs" is
-not yet filed as a part.
+its capture bench, and the third, "Routed block", places and routes the cells
+in a test block. These exist now. The later parts named in the table are
+"Strike study" and "Layout proofs", and "Layout proofs" is not yet filed as a
+part.
 
 .. list-table::
    :header-rows: 1
@@ -152,8 +153,9 @@ not yet filed as a part.
        29.28 um wide and fits between two taps, with substrate tie columns
        beside its DICE nodes. Its NWell ties come from the tap cells, because
        a pSD hole inside the cell needs a mask hint that Magic writes
-       incompletely there. Routed block runs LU.a and LU.b on the block and
-       is not built yet, and the macro follows later.
+       incompletely there. The Routed block part places taps at that pitch,
+       and the kit's deck with LU.a and LU.b passes on the routed block in
+       ``signoff``'s routed check. The macro follows later.
    * - DR10, single-node outputs let one strike move two voter inputs
      - Medium
      - Any three of the four slave nodes include neighbours. A struck node

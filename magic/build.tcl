@@ -17,7 +17,7 @@ proc build {here cell out} {
     save $cell
     cd $top
     gds write $out/gds/$cell.gds
-    lef write $out/lef/$cell.lef -nomaster
+    lef write $out/lef/$cell.lef -nomaster -pinonly
 
     # Mark the LEF as generated
     set handle [open $out/lef/$cell.lef r]

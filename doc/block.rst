@@ -1,0 +1,101 @@
+Routed block
+============
+
+``usg_blk`` is a small block that OpenROAD places and routes from the
+library's own cells, so that you can see the cells abut, take taps and
+fillers, and route in a real layout. It holds one 8-bit hardened chain, eight
+``usg_dicedff_1`` each followed by a ``usg_vote3_1``, clocked by one
+``usg_ckpair_1``. The voter output of each bit drives D of the next, as in the
+register macro. The baseline chain joins the block when the baseline
+flip-flop is built.
+
+Flow
+----
+
+``make block`` runs three steps, and ``make`` runs them before sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Step
+     - What it does
+   * - ``pnr/block.tcl``
+     - OpenROAD reads the kit's technology LEF and the project's LEF views,
+       makes rows of ``usg_site``, inserts end cells and taps, builds the
+       Metal1 rails and Metal4 straps, places, routes on Metal2 to Metal4,
+       fills the gaps and writes ``build/block/usg_blk.odb`` and its DEF
+   * - ``magic/block_gds.tcl``
+     - Magic reads the cells' GDS unchanged and the DEF, and writes
+       ``build/block/usg_blk.gds``
+   * - ``pnr/picture.py``
+     - KLayout draws the GDS to ``build/block/usg_blk.png``
+
+The flow stops with a message that names a missing LEF or netlist, an unset
+``PDK_ROOT``, an illegal placement, a row cell that the block does not use,
+or any violation left by the detailed router. The router runs with the seed
+1 and two threads, and the placer has no random step.
+
+``signoff run`` then checks the block through the ``[routed]`` entry of
+``signoff/shiftguard.toml``, which holds the GDS to the kit's DRC deck,
+LU.a and LU.b among its rules, and to LVS.
+
+Results
+-------
+
+The figures come from the ``make`` run that landed with this page, as
+``pnr/block.tcl`` prints them into ``build/log/block.openroad.log``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Die
+     - 100.80 x 75.60 um
+   * - Core, 8 rows
+     - 80.64 x 60.48 um
+   * - Cells other than fillers
+     - 2514.8 um2
+   * - Utilisation of the core
+     - 51.6%
+   * - Routed wire length
+     - 1313 um
+   * - Vias
+     - 237
+   * - Taps and end cells
+     - 20 and 16
+   * - Fillers of 4, 2 and 1 sites
+     - 148, 18 and 23
+   * - Wall time of the three steps
+     - 17.9 s on 8 cores
+
+Taps
+----
+
+``tapcell`` gets half the tap pitch of the row template (see "Row template",
+section "Tap pitch") as its distance, because it staggers the taps of
+neighbouring rows. It places a tap every 37.44 um along each inner row,
+shifted by half that between neighbouring rows, and every 18.72 um along the
+top and bottom rows, which have only one neighbour. The flip-flop, 29.28 um
+wide, fits between two taps of a row.
+
+Pin access
+----------
+
+The router reaches every pin from Metal2 on its own. The LEF views list as
+pin only the labelled Metal1 shape of each pin, which covers a crossing of
+the routing tracks, and every other shape of the cell as an obstruction. With
+all the metal of a pin's net listed as pin, the router once dropped a Via1
+on the flip-flop's D net 0.11 um from a via inside the cell, because Magic's
+LEF lists no cut layer, and the kit's deck found the merged cut.
+
+Picture
+-------
+
+The flow writes this picture of the routed block. It is copied here by
+``make update-views``.
+
+.. image:: images/usg_blk.png
+   :width: 100%

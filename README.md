@@ -13,13 +13,14 @@ holds `ihp-sg13g2`. Two commands do all the work on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the schematics, draws the layouts, writes GDS and LEF, extracts the layouts with `signoff extract`, and runs `signoff run signoff/shiftguard.toml` |
+| `make` | Netlists the schematics, draws the layouts, writes GDS and LEF, extracts the layouts with `signoff extract`, places and routes the test block, and runs `signoff run signoff/shiftguard.toml` |
 | `make test` | Runs the Tcl tests under `tests/`, then `make` |
 
 `make` stops with a message that names a missing tool, an unset `PDK_ROOT` or
 a missing kit file. Built files go under `build/`, which is never committed.
-After a layout change, `make update-lef` copies the rebuilt LEF views into
-`lef/`, and you commit them with the generator.
+After a layout change, `make update-views` copies the rebuilt LEF views into
+`lef/` and the picture of the routed block into `doc/images/`, and you commit
+them with the generator.
 
 ## Tools
 
@@ -30,8 +31,8 @@ After a layout change, `make update-lef` copies the rebuilt LEF views into
 | Magic 8.3 | Layout generators in Tcl, GDS and LEF |
 | netgen | Layout against schematic, called by `signoff` |
 | ngspice | Simulation of the extracted netlists, called by `signoff` |
-| KLayout | The kit's DRC deck, called by `signoff` |
-| OpenROAD | Placement and routing of the test block, in a later part |
+| KLayout | The kit's DRC deck, called by `signoff`, and the picture of the routed block through `$PYTHON_EXE` |
+| OpenROAD | Placement and routing of the test block |
 | Tcl 8.6 | Build scripts and the tests |
 
 No substitute is used. Only a run of `signoff` whose last line is
@@ -45,6 +46,7 @@ release is cut while that list holds a row.
 |---|---|---|---|---|
 | `usg_tap_1` | NWell tie to VDD, substrate tie to VSS | VDD, VSS | 3 | 10.89 um2 |
 | `usg_endcap_1` | Row end, closes NWell and ThickGateOx | VDD, VSS | 2 | 7.26 um2 |
+| `usg_fill_1`, `_2`, `_4` | Fillers that carry the rails, wells and implants across a gap | VDD, VSS | 1, 2, 4 | 3.63, 7.26, 14.52 um2 |
 | `usg_vote3_1` | Majority voter, Y = AB + BC + CA | A, B, C, Y, VDD, VSS | 12 | 43.55 um2 |
 | `usg_ckpair_1` | Two independent clock inverters, CKA = CKB = !CK | CK, CKA, CKB, VDD, VSS | 17 | 61.69 um2 |
 | `usg_dicedff_1` | Hardened DICE flip-flop, captures on the falling edge of CKA and CKB | D, CKA, CKB, QA, QB, QC, VDD, VSS | 61 | 221.36 um2 |
@@ -66,7 +68,8 @@ input and the rest the spine wiring. The drain diffusions of the two
 inverters are drawn 2.24 um apart, so that one strike cannot reach both lines,
 and the outputs leave on separate Metal1 tracks.
 
-The hardened flip-flop has its own page, [doc/cells/usg_dicedff_1.rst](doc/cells/usg_dicedff_1.rst),
+The routed test block is described in [doc/block.rst](doc/block.rst). The
+hardened flip-flop has its own page, [doc/cells/usg_dicedff_1.rst](doc/cells/usg_dicedff_1.rst),
 with its circuit, the isolation rules it keeps and the figures of its
 `capture` bench.
 
@@ -79,6 +82,7 @@ with its circuit, the isolation rules it keeps and the figures of its
 | `lef/` | The site and the cells' LEF views, written by Magic and committed |
 | `verilog/` | Functional models |
 | `seu/` | Benches of the hardened flip-flop, with their shared procedures |
+| `pnr/` | Netlist, OpenROAD script and picture script of the routed test block |
 | `signoff/` | Sign-off configuration, locked limits and the list of open items |
 | `tests/` | Tcl tests, with `cases/` for inputs written here, `fixtures/` for files taken from elsewhere and `faults/` for planted patches |
 | `tools/` | Build helpers |
