@@ -15,6 +15,7 @@ set output_n_top 1.45
 set pmos_top 6.90
 set pmos_stack_bottom 4.90
 set dice_p_bottom 6.40
+set slave_p_bottom 5.90
 set output_p_bottom 5.40
 
 # Metal2 track heights; every X and Y track lies above the driver tracks so
@@ -38,7 +39,7 @@ set level(stack_Y3) 6.09
 set level(stack_Y0) 6.51
 set jog_low 2.00
 set jog_high(master) 5.10
-set jog_high(slave) 6.00
+set jog_high(slave) 5.40
 set pin_low [row::track_y 1]
 set pin_output [row::track_y 11]
 
@@ -55,11 +56,11 @@ proc shared_gate {x length n_bottom p_top} {
 }
 
 # Paint a gate split in the band, each part ending in its contact
-proc split_gate {x length n_bottom n_contact p_contact p_top} {
+proc split_gate {x n_length p_length n_bottom n_contact p_contact p_top} {
     global endcap
-    draw::gate $x $length [expr {$n_bottom - $endcap}] [expr {$n_contact + 0.15}]
+    draw::gate $x $n_length [expr {$n_bottom - $endcap}] [expr {$n_contact + 0.15}]
     draw::gate_contact $x $n_contact
-    draw::gate $x $length [expr {$p_contact - 0.15}] [expr {$p_top + $endcap}]
+    draw::gate $x $p_length [expr {$p_contact - 0.15}] [expr {$p_top + $endcap}]
     draw::gate_contact $x $p_contact
 }
 
@@ -77,7 +78,7 @@ proc supply_column {x n_top p_bottom} {
 #   nodes     the four nodes in drawing order
 #   gates     per gate: {nmos_net pmos_net} in drawing order
 #   jogs      per gate: which part jogs, n or p
-proc dice_latch {name x0 length n_top p_bottom nodes gates jogs track_prefix} {
+proc dice_latch {name x0 length p_length n_top p_bottom nodes gates jogs track_prefix} {
     global nmos_bottom pmos_top gap level jog_low jog_high node_strap
     set tokens [list c $length c $length c]
 
@@ -122,7 +123,7 @@ proc dice_latch {name x0 length n_top p_bottom nodes gates jogs track_prefix} {
                 set p_y $jog_high($name)
                 terminal $track_prefix$n_net $gate_x
             }
-            split_gate $gate_x $length $nmos_bottom $n_y $p_y $pmos_top
+            split_gate $gate_x $length $p_length $nmos_bottom $n_y $p_y $pmos_top
             draw::wire $gate_x [expr {$jog eq "n" ? $n_y : $p_y}] $strap_x [expr {$jog eq "n" ? $n_y : $p_y}]
         }
         incr index
@@ -131,7 +132,7 @@ proc dice_latch {name x0 length n_top p_bottom nodes gates jogs track_prefix} {
 }
 
 # Master latch: X0 and X2 hold the data, Xi rises through X(i-1) and falls through X(i+1)
-set x [dice_latch master $row::side_margin 0.45 $dice_n_top $dice_p_bottom \
+set x [dice_latch master $row::side_margin 0.45 0.45 $dice_n_top $dice_p_bottom \
     {X0 X1 X2 X3} {{X1 X3} {X2 X0} {X3 X1} {X0 X2}} {n p n p} ""]
 
 # Inverters for the lines of X0 and X2
@@ -174,7 +175,7 @@ foreach pair $pairs {
         terminal stack_$slave $end
 
         # Driver gate: line driver below, slave driver from the same X above
-        split_gate $driver 0.45 $nmos_bottom $level($line) $level($master) $pmos_top
+        split_gate $driver 0.45 0.45 $nmos_bottom $level($line) $level($master) $pmos_top
         terminal $line $driver
         terminal $master $driver
 
@@ -190,9 +191,11 @@ foreach pair $pairs {
     set x [draw::chain_end $left $tokens]
 }
 
-# Slave latch: Yi rises through Y(i+1) and falls through Y(i-1)
+# Slave latch: Yi rises through Y(i+1) and falls through Y(i-1). Its long,
+# narrow NMOS devices let the write stacks win, and its wider PMOS devices
+# keep Y0 and Y2 up when a strike on Y1 or Y3 swings far past the rails.
 set left [draw::grid [expr {$x + $gap}]]
-set x [dice_latch slave $left 0.90 $slave_n_top $dice_p_bottom \
+set x [dice_latch slave $left 0.90 0.45 $slave_n_top $slave_p_bottom \
     {Y0 Y1 Y2 Y3} {{Y3 Y1} {Y0 Y2} {Y1 Y3} {Y2 Y0}} {p n p n} slave_]
 
 # Join each Y from its stack track to its slave track on the slave strap

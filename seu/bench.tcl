@@ -172,11 +172,9 @@ proc bench::instance {name cell order connections} {
     return "$name [join $nets] $cell"
 }
 
-# Run ngspice in batch mode in a work folder, return its output
-proc bench::run_ngspice {folder deck log} {
+# Copy the kit's start-up file into a work folder
+proc bench::startup_file {folder} {
     variable kit
-
-    # Copy the kit's start-up file beside the deck
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set"
     }
@@ -191,6 +189,12 @@ proc bench::run_ngspice {folder deck log} {
     set channel [open [file join $folder .spiceinit] a]
     puts $channel "set num_threads=1"
     close $channel
+}
+
+# Run ngspice in batch mode in a work folder, return its output
+proc bench::run_ngspice {folder deck log} {
+    variable kit
+    startup_file $folder
 
     # Run in the folder with the kit named
     set saved {}

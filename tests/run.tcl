@@ -13,6 +13,7 @@ if {[llength $files] == 0} {
 
 set passed 0
 set failed 0
+set missed {}
 
 # Record one result
 proc record {ok name {detail ""}} {
@@ -34,6 +35,22 @@ proc check_result {child name script expected} {
         record 0 $name "gave {$result}, expected {$expected}"
     } else {
         record 1 $name
+    }
+}
+
+# Run a listed miss: a case that the design is known to fail, reported
+# without failing the run
+proc check_miss {child name script expected reason} {
+    global passed missed
+    if {[catch {$child eval $script} result]} {
+        set result "raised: $result"
+    }
+    if {$result eq $expected} {
+        incr passed
+        puts "  pass $name (a listed miss that now holds; take it off the list)"
+    } else {
+        lappend missed $name
+        puts "  MISS $name, listed: $reason; gave {$result}, expected {$expected}"
     }
 }
 
@@ -59,11 +76,15 @@ foreach file $files {
     $child eval [list set root $root]
     $child alias test check_result $child
     $child alias test_error check_error $child
+    $child alias test_miss check_miss $child
     if {[catch {$child eval [list source $file]} message]} {
         record 0 [file tail $file] "stopped: $message"
     }
     interp delete $child
 }
 
+if {[llength $missed] > 0} {
+    puts "[llength $missed] listed misses: [join $missed {, }]"
+}
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

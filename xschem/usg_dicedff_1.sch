@@ -742,8 +742,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 900 240 0 0 {name=l83 sig_type=std_logic lab=CKB}
 C {devices/lab_pin.sym} 960 300 0 0 {name=l84 sig_type=std_logic lab=Y3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 60 0 0 {name=M37
-l=0.9u
-w=0.5u
+l=0.45u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -763,8 +763,8 @@ C {devices/lab_pin.sym} 1560 120 2 0 {name=l87 sig_type=std_logic lab=Y0}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l88 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1460 240 0 0 {name=l89 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1740 60 0 0 {name=M39
-l=0.9u
-w=0.5u
+l=0.45u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -784,8 +784,8 @@ C {devices/lab_pin.sym} 1860 120 2 0 {name=l92 sig_type=std_logic lab=Y1}
 C {devices/lab_pin.sym} 1760 0 0 0 {name=l93 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1760 240 0 0 {name=l94 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2040 60 0 0 {name=M41
-l=0.9u
-w=0.5u
+l=0.45u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -805,8 +805,8 @@ C {devices/lab_pin.sym} 2160 120 2 0 {name=l97 sig_type=std_logic lab=Y2}
 C {devices/lab_pin.sym} 2060 0 0 0 {name=l98 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2060 240 0 0 {name=l99 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2340 60 0 0 {name=M43
-l=0.9u
-w=0.5u
+l=0.45u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos

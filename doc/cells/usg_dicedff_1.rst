@@ -56,18 +56,23 @@ Circuit
        gated by one master node, then CKA, then CKB. Y0 reads X3, Y1 reads X0,
        Y2 reads X1 and Y3 reads X2.
    * - Slave latch
-     - DICE nodes Y0 to Y3 with 0.9 um gates, NMOS 0.3 um and PMOS 0.5 um
-       wide. The ring runs the other way round, Yi rising through Y(i+1).
+     - DICE nodes Y0 to Y3 with NMOS devices of 0.3/0.9 um and PMOS devices
+       of 1/0.45 um. The ring runs the other way round, Yi rising through
+       Y(i+1).
    * - Outputs
      - Three C-elements, each on Y1 and Y3, of NMOS 0.75 um and PMOS 1.5 um.
 
 X0, X2, Y0 and Y2 hold the data and X1, X3, Y1 and Y3 its complement. The
-cell has 56 transistors, all 0.45 um long but the slave latch's.
+cell has 56 transistors, all 0.45 um long but the slave latch's NMOS.
 
 The master is written only by pulling nodes down and the slave only by
 pulling them up. Pulling the same-state pair of a DICE latch to one rail is
 enough to flip it, and each write stack then fights only the weak device of
-the latch, which is why the slave latch has long, narrow NMOS devices.
+the latch, which is why the slave latch has long, narrow NMOS devices. Its
+PMOS devices are wider, because a strike of 1.04 pC drives a node far past
+the rails, and the gates it drives couple that swing into the same-state
+pair. With PMOS devices of 0.5/0.9 um the strike bench found Y0 and Y2 pulled
+below VDD/2 together by a strike on Y3.
 
 The slave latch runs the opposite way to the master so that a strike on one
 master node, which also disturbs one of its neighbours, reaches the slave as

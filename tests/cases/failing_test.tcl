@@ -5,3 +5,6 @@ test case.equal {expr {1 + 1}} 2
 
 # Unequal values
 test case.unequal {expr {1 + 1}} 3
+
+# Listed miss
+test_miss case.listed {expr {2 + 2}} 5 {arithmetic case kept as a known miss}
