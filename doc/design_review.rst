@@ -17,10 +17,9 @@ Findings
 The library is built in parts. The first part, "Row template and first cells",
 holds the row template and the tap, end, voter and clock pair cells, with
 sign-off in CI. The second, "Hardened flip-flop", adds ``usg_dicedff_1`` and
-its capture bench, and the third, "Routed block", places and routes the cells
-in a test block. These exist now. The later parts named in the table are
-"Strike study" and "Layout proofs", and "Layout proofs" is not yet filed as a
-part.
+its capture bench, the third, "Routed block", places and routes the cells
+in a test block, and the fourth, "Strike study", strikes the hardened bit.
+These exist now. The part "Layout proofs" is not yet filed.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +43,9 @@ part.
        output excursion as ``strike.output_set_ps``. Nets ahead of the voter
        are still judged on the voted output.
      - Strike bench cases on the voter's nets, and the ``output_set`` row
-     - Strike study, not built yet
+     - Strike study. Strikes on the voter's nets fail only when a stored bit
+       changes, and the ``strike`` bench reports the longest excursion of Y
+       as ``strike.output_set_ps`` (see "Strike study", section "Results").
    * - DR2, slave written straight from the master loses the fight
      - High
      - Two equal DICE latches (NMOS 1/0.45 um, PMOS 2/0.40 um) are joined node
@@ -72,7 +73,9 @@ part.
        never weakened to catch the fault.
      - The ``short_dice_inputs`` fault entry on ``spec:strike_upsets``, and a
        test of the two-node rule on a planted waveform
-     - Strike study, not built yet
+     - Strike study. The two-node rule and the strikes before each closing
+       edge are in the ``strike`` bench, with a test of the rule on planted
+       waveforms in both orders, and the fault entry fails the row.
    * - DR4, strike direction chosen by stored value is wrong
      - Medium
      - A stack node between two NMOS devices of the voter stores 0. The
@@ -84,7 +87,9 @@ part.
        Every case prints its peak voltage.
      - A bench test on a small netlist with n-only, p-only and mixed nets, and
        one case compared with Q/C worked out from the node capacitance
-     - Strike study, not built yet
+     - Strike study. ``tests/strike_test.tcl`` checks the directions on a
+       small netlist, and the swing of one strike on a 100 fF node against
+       Q/C.
    * - DR5, a strike on a missing net passes silently
      - High
      - ngspice accepts a current source on a net that is not in the netlist and
@@ -96,7 +101,10 @@ part.
        with an error. The voter fault keeps QC as a net.
      - Bench tests with a renamed net and with an empty netlist, both of which
        must fail
-     - Strike study, not built yet
+     - Strike study. The benches read the struck nets from the netlists,
+       stop on a listed net that is missing and on a strike that moves its
+       net less than 0.5 V, and tests cover a renamed port, an empty netlist
+       and a garbled waveform.
    * - DR6, the isolation rules missed a merged slave input
      - Medium
      - Y0 and Y2 are both written from X0 through a path of two series
@@ -136,7 +144,9 @@ part.
      - The wall time of each step that the CI run prints at each landing,
        against 60 minutes scaled to 2 cores
      - Row template and first cells prints the step times from its first
-       landing. The strike benches' share arrives with the Strike study.
+       landing. The Strike study runs one bit, each case from ``.ic`` for
+       7 ns, one ngspice process for each net, and only ``strike`` for the
+       faults. Its share is in the step named signoff.
    * - DR9, the flip-flop was too wide for the taps
      - High
      - A flip-flop of 50 transistors at the 0.83 um gate pitch is at least
@@ -177,12 +187,37 @@ list of the sign-off configuration until its part lands.
 Second review
 -------------
 
-Three cases were filed against the plan after the design review. Nothing was
-simulated for them, because the flip-flop, the macro and the strike benches
-they concern are not built yet. All three hold by reading the plan as written,
-since the benches as planned cannot see them. Each now stands as a rule that a
-later part must meet, on top of "ugshiftguard architecture", sections "Strike
-study" and "Layout proofs".
+Three cases were filed against the plan after the design review, from reading
+the plan and the specification. All three hold for the plan as written, since
+its benches cannot see them. The table gives the state of each now, and the
+sections below the case and the rule that answers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Case
+     - State
+     - Where it stands
+   * - 1, a voter strike shifted into the next bit
+     - Still open, listed
+     - ``tests/shift_strike_test.tcl`` strikes a two-bit chain of the
+       schematic netlists. Strikes 0.5 and 0.3 ns before CK rises are
+       captured by the second bit and stay listed misses. Strikes 0.1 ns
+       before it pass.
+   * - 2, spacing leaves out the clock and other redundant nets
+     - Not built yet
+     - The hardened flip-flop has no local clock inverter, and the clock
+       pair's drain diffusions are drawn 2.24 um apart. The spacing measure
+       that would prove it is not written, and the pending row
+       ``shiftguard:spec:same_state_spacing`` carries the rule.
+   * - 3, no strike case sets opposite data at a closed latch
+     - Fixed in ``strike``, open in ``qcrit``
+     - The ``strike`` bench runs cases with D against the closed master and
+       with the master and D against the closed slave (see "Strike study",
+       section "Cases"). The ``qcrit`` bench runs only the cases with the
+       same data, to keep the CI run within its time, and the baseline
+       flip-flop is not built.
 
 Case 1, a voter strike shifted into the next bit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -191,16 +226,14 @@ The voter output Y of bit i drives D of bit i + 1. While the register shifts
 with bit i at 1, a strike on the voter pulls Y low 0.3 ns before CK rises, an
 excursion that the ``output_set`` row accepts up to about 600 ps. All four
 input lines of bit i + 1 follow D, so its master closes on a consistent 0 that
-the DICE cannot correct, and the wrong bit remains after the clock stops.
+the DICE cannot correct, and the wrong bit remains after the clock stops. The
+one-bit harness never strikes D, and a voter strike is judged only against
+the latches upstream of it.
 
-The plan cannot catch this, because the one-bit harness never strikes D and a
-voter strike is judged only against the latches upstream of it.
-
-The Strike study adds a two-bit harness that strikes the voter of the first
-bit across the closing edge and fails when the second bit is wrong. The
-suggested fix, in the Hardened flip-flop, is a guard-gate filter on each master
-input line with a delay longer than the worst voter transient. The pending row
-``shiftguard:spec:strike_upsets`` carries the rule.
+The rule is a two-bit case that strikes the first voter across the closing
+edge and fails when the second bit is wrong. The suggested fix is a
+guard-gate filter on each master input line of the flip-flop, with a delay
+longer than the worst voter transient.
 
 Case 2, spacing leaves out the clock and other redundant nets
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -209,19 +242,13 @@ With CK stopped low, the slave holding 1 and the transparent master holding 0,
 CKA and CKB are high and their local complements are low. If the two local
 inverters are drawn side by side on a shared VDD source, their PMOS drains are
 about 1.2 um apart. One ion can then lift both complements, every series NMOS
-device of the slave conducts, and the master's 0 overwrites the stored 1.
+device of the slave conducts, and the master's 0 overwrites the stored 1. The
+strike bench hits one net at a time, rule I5 checks only connections, and the
+spacing measure covers only the DICE nodes.
 
-The plan cannot catch this, because the strike bench hits one net at a time,
-rule I5 checks only connections, and the spacing measure covers only the DICE
-nodes.
-
-Rule S1 and the spacing measure extend to the drains of CKA against CKB, to
-their local complements, to same-state input and write lines, and to the
-drivers of QA, QB and QC, and fail any pair under 2.0 um. In the first part the
-clock pair's two inverters are drawn with their drain diffusions apart by
-construction, at the distance that the cell's layout generator sets, but no
-measure of that distance exists yet. The pending row
-``shiftguard:spec:same_state_spacing`` carries the rule.
+The rule extends S1 and the spacing measure to the drains of CKA against
+CKB, to local clock complements, to same-state input and write lines, and to
+the drivers of QA, QB and QC, and fails any pair under 2.0 um.
 
 Case 3, no strike case sets opposite data at a closed latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -232,12 +259,6 @@ holding 1 and D at 1, a strike on the local clock net reopens the master,
 which rewrites 1, so the net reads as above 10 pC. With D at 0, as in ordinary
 shifting, the same strike writes 0 and the bit is lost.
 
-The plan cannot catch this, because a latch that reopens onto its own value
-shows no upset.
-
-The ``strike``, ``qcrit`` and ``qcrit_baseline`` benches also run every case
-with D opposite the closed master, and with the master and D opposite the
-closed slave, and judge each latch against its own expected value. The pending
-rows ``shiftguard:spec:strike_upsets`` and ``shiftguard:spec:qcrit_hardened``
-carry the rule. The baseline's qcrit row is a stretch row and is built with
-the baseline flip-flop.
+The rule runs every case also with D opposite the closed master, and with the
+master and D opposite the closed slave, and judges each latch against its own
+expected value, in ``strike``, ``qcrit`` and ``qcrit_baseline``.

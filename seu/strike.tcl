@@ -165,25 +165,23 @@ proc strike::peak_current {charge} {
 # List the timed cases of one net: waveform, data, strike time
 #   rise      CK rises at the edge: master closes, slave opens
 #   fall      CK falls at the edge: slave closes, master opens
-#   same      D and both latches hold the bit
-#   opposite  D opposes the closed master (fall), or the master and D
-#             oppose the closed slave (rise, mid-phase only)
+#   same      D and both latches hold the bit, for strike and qcrit
+#   opposite  for false_write, D opposes the closed master (fall), or the
+#             master and D oppose the closed slave (rise, mid-phase only)
 proc strike::timings {mode} {
     variable edge
     variable mid_phase
     variable offsets
+    set data [expr {$mode eq "false_write" ? "opposite" : "same"}]
     set timings {}
     foreach waveform {rise fall} {
-        foreach data {same opposite} {
-            if {$data eq "opposite" && $mode eq "qcrit"} continue
-            lappend timings [list $waveform $data mid $mid_phase]
+        lappend timings [list $waveform $data mid $mid_phase]
 
-            # A rising edge hands the opposite master to the slave, which then
-            # holds the new bit, so only its mid-phase case tests a false write
-            if {$data eq "opposite" && $waveform eq "rise"} continue
-            foreach offset $offsets {
-                lappend timings [list $waveform $data [format %.1fns [expr {$offset * 1e9}]] [expr {$edge - $offset}]]
-            }
+        # A rising edge hands the opposite master to the slave, which then
+        # holds the new bit, so only its mid-phase case tests a false write
+        if {$data eq "opposite" && $waveform eq "rise"} continue
+        foreach offset $offsets {
+            lappend timings [list $waveform $data [format %.1fns [expr {$offset * 1e9}]] [expr {$edge - $offset}]]
         }
     }
     return $timings
@@ -458,26 +456,29 @@ proc strike::start {} {
     return $channel
 }
 
-# Run one case, and again with a half and a quarter time step if the step
-# stalls. A strike of several pC drives a junction far into conduction, and
-# a finer step gets past it; three stalls end the run.
+# Run one case, and again with finer time steps, then with Gear's method,
+# if the step stalls. A strike of several pC drives a junction far into
+# conduction, and one of these gets past it; five stalls end the run.
 proc strike::run_case {channel case charge vdd place struck wave_path} {
     variable print_step
-    foreach divider {1 2 4} {
+    set methods {{trap 1} {trap 2} {trap 4} {gear 2} {gear 8}}
+    foreach method $methods {
+        lassign $method integration divider
         set step [expr {$print_step / $divider}]
-        if {![catch {attempt $channel $case $charge $vdd $place $struck $wave_path $step} result options]} {
+        set status [catch {attempt $channel $case $charge $vdd $place $struck $wave_path $step $integration} result options]
+        if {!$status} {
             return $result
         }
         if {![string match "*Timestep too small*" $result]} {
             return -options $options $result
         }
-        puts "time step stalled at [format %.0f [expr {$step * 1e12}]] ps: $result"
+        puts "time step stalled with $integration at [format %.1f [expr {$step * 1e12}]] ps: $result"
     }
     return -options $options $result
 }
 
 # Run one case at a charge and judge it
-proc strike::attempt {channel case charge vdd place struck wave_path step} {
+proc strike::attempt {channel case charge vdd place struck wave_path step {integration trap}} {
     variable stop
     set sign [expr {[dict get $case direction] eq "down" ? 1.0 : -1.0}]
     set commands {}
@@ -495,7 +496,7 @@ proc strike::attempt {channel case charge vdd place struck wave_path step} {
     # Strike, run and write the waveform
     lappend commands "alterparam current=[expr {$sign * [peak_current $charge]}]"
     lappend commands "alterparam start=[dict get $case time]"
-    lappend commands "reset" "tran $step $stop" "wrdata $wave_path [join [vectors $struck]]"
+    lappend commands "option method=$integration" "reset" "tran $step $stop" "wrdata $wave_path [join [vectors $struck]]"
     file delete -force $wave_path
     send $channel $commands
     set wave [bench::read_wave $wave_path [vectors $struck] $stop]
@@ -553,7 +554,7 @@ proc strike::worker {job_path result_path} {
     foreach case [dict get $job cases] {
         puts "case [dict get $case direction] bit [dict get $case bit] [dict get $case waveform] [dict get $case data] [dict get $case phase]"
         flush stdout
-        if {$mode eq "strike"} {
+        if {$mode ne "qcrit"} {
 
             # One run at the reference charge
             lassign [run_case $channel $case $reference_charge $vdd $place $net $wave_path] failures peak excursion level
@@ -654,7 +655,7 @@ proc strike::main {mode arguments} {
     variable clock
     variable extracted
     set bench::name $mode
-    if {$mode ni {strike qcrit}} {error "unknown bench $mode"}
+    if {$mode ni {strike false_write qcrit}} {error "unknown bench $mode"}
 
     # Inputs from signoff, and the other two cells from their extraction
     set settings [bench::environment {HEADER NETLIST DIR CORNER VDD}]
@@ -705,6 +706,19 @@ proc strike::main {mode arguments} {
         lappend jobs [list $job_path [file join $work results.tcl] [file join $work worker.log] $net]
     }
     bench::progress "[dict size $nets] nets, $count cases, [exec nproc] workers"
+
+    # Start the nets with most cases first, so that no long net is left to
+    # run alone at the end
+    set order {}
+    foreach job $jobs {
+        set channel [open [lindex $job 0]]
+        lappend order [list [llength [dict get [read $channel] cases]] $job]
+        close $channel
+    }
+    set jobs {}
+    foreach entry [lsort -integer -decreasing -index 0 $order] {
+        lappend jobs [lindex $entry 1]
+    }
     run_pool $jobs
 
     # Collect the results
@@ -723,7 +737,7 @@ proc strike::main {mode arguments} {
     bench::progress "wrote $table"
 
     # Figures
-    if {$mode eq "strike"} {
+    if {$mode ne "qcrit"} {
         set upsets 0
         set excursions {0.0}
         foreach record $records {
@@ -732,7 +746,9 @@ proc strike::main {mode arguments} {
             if {$place eq "voter"} {lappend excursions [dict get $record excursion]}
         }
         bench::figure upsets $upsets
-        bench::figure output_set_ps [format %.1f [bench::worst $excursions]]
+        if {$mode eq "strike"} {
+            bench::figure output_set_ps [format %.1f [bench::worst $excursions]]
+        }
     } else {
         set least {}
         foreach record $records {
@@ -754,7 +770,7 @@ proc strike::least {values} {
     return $least
 }
 
-# Run as a program: strike, qcrit, or a worker
+# Run as a program: strike, false_write, qcrit, or a worker
 if {[info exists argv0] && [file normalize $argv0] eq $strike::script} {
     set command [lindex $argv 0]
     if {[catch {

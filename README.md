@@ -68,7 +68,9 @@ input and the rest the spine wiring. The drain diffusions of the two
 inverters are drawn 2.24 um apart, so that one strike cannot reach both lines,
 and the outputs leave on separate Metal1 tracks.
 
-The routed test block is described in [doc/block.rst](doc/block.rst). The
+The strike study of the hardened bit, with its cases, rules and results, is in
+[doc/seu.rst](doc/seu.rst). The routed test block is described in
+[doc/block.rst](doc/block.rst). The
 hardened flip-flop has its own page, [doc/cells/usg_dicedff_1.rst](doc/cells/usg_dicedff_1.rst),
 with its circuit, the isolation rules it keeps and the figures of its
 `capture` bench.
@@ -81,7 +83,7 @@ with its circuit, the isolation rules it keeps and the figures of its
 | `magic/` | Row constants, drawing procedures and one layout generator for each cell |
 | `lef/` | The site and the cells' LEF views, written by Magic and committed |
 | `verilog/` | Functional models |
-| `seu/` | Benches of the hardened flip-flop, with their shared procedures |
+| `seu/` | Capture, strike and critical-charge benches of the hardened bit, with their shared procedures |
 | `pnr/` | Netlist, OpenROAD script and picture script of the routed test block |
 | `signoff/` | Sign-off configuration, locked limits and the list of open items |
 | `tests/` | Tcl tests, with `cases/` for inputs written here, `fixtures/` for files taken from elsewhere and `faults/` for planted patches |
