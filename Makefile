@@ -56,6 +56,7 @@ update-views: layouts block
 	@for cell in $(CELLS); do cp $(BUILD)/lef/$$cell.lef lef/$$cell.lef; echo "update-views: lef/$$cell.lef"; done
 	@cp $(BLOCK).png doc/images/usg_blk.png
 	@echo "update-views: doc/images/usg_blk.png"
+	@tclsh seu/report.tcl
 
 # Routed block: OpenROAD places and routes, Magic writes the GDS
 block: $(BLOCK).gds

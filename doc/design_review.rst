@@ -145,7 +145,8 @@ These exist now. The part "Layout proofs" is not yet filed.
        against 60 minutes scaled to 2 cores
      - Row template and first cells prints the step times from its first
        landing. The Strike study runs one bit, each case from ``.ic`` for
-       7 ns, one ngspice process for each net, and only ``strike`` for the
+       7 ns, one ngspice process for each net and direction, and only
+       ``strike`` for the
        faults. Its share is in the step named signoff.
    * - DR9, the flip-flop was too wide for the taps
      - High
@@ -212,11 +213,12 @@ sections below the case and the rule that answers it.
        that would prove it is not written, and the pending row
        ``shiftguard:spec:same_state_spacing`` carries the rule.
    * - 3, no strike case sets opposite data at a closed latch
-     - Fixed in ``strike``, open in ``qcrit``
-     - The ``strike`` bench runs cases with D against the closed master and
-       with the master and D against the closed slave (see "Strike study",
-       section "Cases"). The ``qcrit`` bench runs only the cases with the
-       same data, to keep the CI run within its time, and the baseline
+     - Fixed for ``strike``, open for ``qcrit``
+     - The ``false_write`` bench runs the cases with D against the closed
+       master and with the master and D against the closed slave (see
+       "Strike study", section "Cases"), judged by the project's own row
+       ``false_write_upsets``. The ``qcrit`` bench runs only the cases with
+       the same data, to keep the CI run within its time, and the baseline
        flip-flop is not built.
 
 Case 1, a voter strike shifted into the next bit

@@ -36,29 +36,31 @@ the edge, or 0.5, 0.3 or 0.1 ns before it.
    :widths: 15 20 35 30
 
    * - Edge
-     - Data
+     - Bench
      - Start
      - Strike times
    * - CK rises
-     - Same
+     - ``strike``, ``qcrit``
      - D and both latches hold the bit; the master closes
      - Mid-phase, 0.5, 0.3 and 0.1 ns
+   * - CK falls
+     - ``strike``, ``qcrit``
+     - D and both latches hold the bit; the slave closes
+     - Mid-phase, 0.5, 0.3 and 0.1 ns
    * - CK rises
-     - Opposite
+     - ``false_write``
      - D and the master hold the other bit against the closed slave
      - Mid-phase
    * - CK falls
-     - Same
-     - D and both latches hold the bit; the slave closes
-     - Mid-phase, 0.5, 0.3 and 0.1 ns
-   * - CK falls
-     - Opposite
+     - ``false_write``
      - D holds the other bit against the closed master
      - Mid-phase, 0.5, 0.3 and 0.1 ns
 
-Every case runs with each stored bit. The cases with opposite data find a
-strike that falsely opens a closed latch, which same data would hide. The
-``qcrit`` bench runs only the cases with the same data.
+Every case runs with each stored bit. The ``false_write`` cases find a strike
+that falsely opens a closed latch, which a latch reopened onto its own value
+would hide. They have a bench and a row of their own, ``false_write_upsets``,
+so that the planted faults, which run only ``strike``, stay within the CI
+time.
 
 A case fails when any of these happens. A latch whose data legitimately
 changes at the edge is judged against its new value 3 ns after it.
@@ -85,30 +87,38 @@ Benches
    * - ``strike``
      - ``strike.upsets``, the failing cases at 1.04 pC, and
        ``strike.output_set_ps``
+   * - ``false_write``
+     - ``false_write.upsets``, the failing cases with opposite data
    * - ``qcrit``
      - ``qcrit.min_fC``, the least critical charge over the nets ahead of the
        voter. Each case runs first at 10 pC. A case that survives it is
        reported as above 10 pC, and a case that fails is bisected over 10
        steps between 10 fC and 10 pC on a log scale.
 
-``signoff run`` starts both benches at each corner as
-``tclsh seu/strike.tcl strike`` and ``tclsh seu/strike.tcl qcrit``. Each
-net's cases run in one ngspice process, driven through a pipe, in a folder
-of its own and on one thread, with as many processes as the machine has
-cores. You can strike a few nets while you work with
+``signoff run`` starts the three benches at each corner as
+``tclsh seu/strike.tcl strike``, ``false_write`` and ``qcrit``. The cases of
+one net in one direction run in one ngspice process, driven through a pipe,
+in a folder of its own and on one thread, with as many processes as the
+machine has cores. You can strike a few nets while you work with
 ``--nets {xflop.x0 Y}``. Each bench writes a table of every case (net,
 direction, stored bit, edge, data, phase, charge, peak voltage, result) to
-``build/seu/strike_CORNER.txt`` and ``build/seu/qcrit_CORNER.txt``.
+``build/seu/BENCH_CORNER.txt``.
 
 A run ends with an error when a listed net is not in the harness, when a
 netlist lacks a port or a cell, when ngspice reports an error or a result
 line cannot be read, and when a struck net moves less than 0.5 V, which
 means that the strike missed it. When the time step stalls, the case runs
-again with a half and then a quarter of the print step, and a third stall
-ends the run.
+again with a half and a quarter of the print step, then with Gear's method,
+and a fifth stall ends the run.
 
 Results
 -------
+
+The figures and tables below come from the ``signoff run`` that ``make``
+started before this page was last updated. ``make update-views`` copies them
+in through ``seu/report.tcl``. Each table gives, for every struck net and
+direction, the cases, the failing cases and the peak voltage furthest past
+the rail, and for the ``qcrit`` bench the least critical charge of each net.
 
 .. include:: seu_results.rst
 
