@@ -98,17 +98,17 @@ test capture.missing_clock {
 
 # Clean ngspice output
 test capture.parse_clean {
-    dict size [bench::parse_measures [slurp [file join $cases clean.log]] [capture::measure_names]]
+    dict size [bench::parse_measures [slurp [file join $cases clean_output.txt]] [capture::measure_names]]
 } 33
 
 # Garbled result line
 test_error capture.parse_garbled {
-    bench::parse_measures [slurp [file join $cases garbled.log]] [capture::measure_names]
+    bench::parse_measures [slurp [file join $cases garbled_output.txt]] [capture::measure_names]
 } {unparsed result line "write2_y1 *"}
 
 # Missing measurement
 test_error capture.parse_missing {
-    bench::parse_measures [slurp [file join $cases missing_measure.log]] [capture::measure_names]
+    bench::parse_measures [slurp [file join $cases missing_measure_output.txt]] [capture::measure_names]
 } {measurement write3_qc is missing}
 
 # Error line from a failed measurement
