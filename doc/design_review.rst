@@ -145,8 +145,8 @@ These exist now. The part "Layout proofs" is not yet filed.
        against 60 minutes scaled to 2 cores
      - Row template and first cells prints the step times from its first
        landing. The Strike study runs one bit, each case from ``.ic`` for
-       7 ns, one ngspice process for each net and direction, and only
-       ``strike`` for the
+       7 ns, one ngspice process for each net, direction and stored bit, and
+       only ``strike`` for the
        faults. Its share is in the step named signoff.
    * - DR9, the flip-flop was too wide for the taps
      - High

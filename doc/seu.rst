@@ -97,9 +97,9 @@ Benches
 
 ``signoff run`` starts the three benches at each corner as
 ``tclsh seu/strike.tcl strike``, ``false_write`` and ``qcrit``. The cases of
-one net in one direction run in one ngspice process, driven through a pipe,
-in a folder of its own and on one thread, with as many processes as the
-machine has cores. You can strike a few nets while you work with
+one net, direction and stored bit run in one ngspice process, driven through
+a pipe, in a folder of its own and on one thread, with as many processes as
+the machine has cores. You can strike a few nets while you work with
 ``--nets {xflop.x0 Y}``. Each bench writes a table of every case (net,
 direction, stored bit, edge, data, phase, charge, peak voltage, result) to
 ``build/seu/BENCH_CORNER.txt``.

@@ -686,30 +686,33 @@ proc strike::main {mode arguments} {
         set nets $chosen
     }
 
-    # One job for each direction of each net, so that the nets with both
-    # diffusions do not run alone at the end; qcrit needs only the nets ahead
-    # of the voter
+    # One job for each net, direction and stored bit, so that no slow net
+    # runs alone at the end; qcrit needs only the nets ahead of the voter
     set jobs {}
     set folder [file normalize [dict get $settings dir]]
     set count 0
     dict for {net info} $nets {
         if {$mode eq "qcrit" && [dict get $info place] ne "ahead"} continue
         foreach direction [directions [dict get $info kinds]] {
-            set cases {}
-            foreach case [cases $mode $net [dict get $info kinds]] {
-                if {[dict get $case direction] eq $direction} {lappend cases $case}
+            foreach bit {0 1} {
+                set cases {}
+                foreach case [cases $mode $net [dict get $info kinds]] {
+                    if {[dict get $case direction] eq $direction && [dict get $case bit] == $bit} {
+                        lappend cases $case
+                    }
+                }
+                incr count [llength $cases]
+                set name [string map {. _} $net]_${direction}_$bit
+                set work [file join $folder $name]
+                file mkdir $work
+                set job [dict merge $settings [dict create mode $mode net $net place [dict get $info place] \
+                    cases $cases folder $work orders [dict get $harness orders] vdd $vdd]]
+                set job_path [file join $work job.tcl]
+                set channel [open $job_path w]
+                puts $channel $job
+                close $channel
+                lappend jobs [list $job_path [file join $work results.tcl] [file join $work worker.log] "$net $direction $bit"]
             }
-            incr count [llength $cases]
-            set name [string map {. _} $net]_$direction
-            set work [file join $folder $name]
-            file mkdir $work
-            set job [dict merge $settings [dict create mode $mode net $net place [dict get $info place] \
-                cases $cases folder $work orders [dict get $harness orders] vdd $vdd]]
-            set job_path [file join $work job.tcl]
-            set channel [open $job_path w]
-            puts $channel $job
-            close $channel
-            lappend jobs [list $job_path [file join $work results.tcl] [file join $work worker.log] "$net $direction"]
         }
     }
     bench::progress "[dict size $nets] nets, $count cases, [exec nproc] workers"
