@@ -146,8 +146,11 @@ These exist now. The part "Layout proofs" is not yet filed.
      - Row template and first cells prints the step times from its first
        landing. The Strike study runs one bit, each case from ``.ic`` for
        7 ns, one ngspice process for each net, direction and stored bit, and
-       only ``strike`` for the
-       faults. Its share is in the step named signoff.
+       only ``strike`` for the faults. A clean clone ran ``.ci/run`` in 43 min
+       on 8 cores, 42 of them in ``signoff run``, with 129 min of CPU time in
+       all. On the 2-core machine of the budget that is more than 60 min,
+       mostly the bisections of ``qcrit``, so the finding is not met there
+       yet.
    * - DR9, the flip-flop was too wide for the taps
      - High
      - A flip-flop of 50 transistors at the 0.83 um gate pitch is at least

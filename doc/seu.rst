@@ -120,6 +120,14 @@ in through ``seu/report.tcl``. Each table gives, for every struck net and
 direction, the cases, the failing cases and the peak voltage furthest past
 the rail, and for the ``qcrit`` bench the least critical charge of each net.
 
+No strike or false-write case fails at either corner. The least critical
+charge is 1050.7 fC at ss, 1% above the reference, for a strike that pulls
+X2 up while it holds 1, 0.1 ns before CK falls. The swing of X2 couples
+through the gates it drives into X1 and X3, which are then wrong together.
+At tt the same case needs 1778.3 fC. The longest excursion of the voted
+output from a strike on the voter's own nets is 825.2 ps at tt and 1007.1 ps
+at ss, past the 600 ps of the stretch row ``output_set``.
+
 .. include:: seu_results.rst
 
 Planted faults

@@ -94,4 +94,10 @@ with its circuit, the isolation rules it keeps and the figures of its
 
 `.ci/run` installs the Debian packages that the flow calls, runs `make test`,
 prints the open items and the wall time of each step, and fails when a test
-or `signoff run` fails.
+or `signoff run` fails. A clean clone took 43 minutes on 8 cores, almost all
+of it in the strike benches of `signoff run`. A machine with 2 cores needs
+more than an hour, mostly for the bisections of the `qcrit` bench.
+
+The Tcl tests end with a line of passed and failed counts. A case that the
+design is known to fail stays in as a listed miss, printed with its reason
+above that line, and does not fail the run.
