@@ -3,10 +3,14 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set block [expr {[info exists env(BLOCK)] ? $env(BLOCK) : "usg_blk"}]
 set folder [file join $root build block]
-set cells {usg_tap_1 usg_endcap_1 usg_fill_1 usg_fill_2 usg_fill_4 usg_vote3_1 usg_ckpair_1 usg_dicedff_1}
+set cells {}
+foreach lef [lsort [glob -nocomplain [file join $root lef usg_*_?.lef]]] {
+    lappend cells [file rootname [file tail $lef]]
+}
 
 # Read the block and write its GDS
 proc write_block {root block folder cells} {
+    if {[llength $cells] == 0} {error "no cell LEF under [file join $root lef]"}
     set tech_lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
     set def [file join $folder $block.def]
     foreach file [list $tech_lef $def] {

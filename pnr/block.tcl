@@ -15,7 +15,11 @@ if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
     stop "PDK_ROOT is not set"
 }
 set tech_lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
-set cells {usg_tap_1 usg_endcap_1 usg_fill_1 usg_fill_2 usg_fill_4 usg_vote3_1 usg_ckpair_1 usg_dicedff_1}
+set cells {}
+foreach lef [lsort [glob -nocomplain [file join $root lef usg_*_?.lef]]] {
+    lappend cells [file rootname [file tail $lef]]
+}
+if {[llength $cells] == 0} {stop "no cell LEF under [file join $root lef]"}
 set lefs [list $tech_lef [file join $root lef usg_site.lef]]
 foreach cell $cells {
     lappend lefs [file join $root lef $cell.lef]
