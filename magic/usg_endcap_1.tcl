@@ -2,7 +2,7 @@
 
 draw::begin usg_endcap_1 3 "ENDCAP PRE"
 
-# Ties of both wells, 0.65 um from the outer side for NW.c1 and NW.d1. The
+# Ties of both wells, 0.65 um from the outer side for NW.e1. The
 # row's ends then lie within reach of a tie (LU.a, LU.b) wherever tapcell
 # starts the taps of a row.
 set middle 0.80

@@ -30,9 +30,10 @@ foreach lef $lefs {
 set netlist [file join $root pnr usg_blk.v]
 if {![file readable $netlist]} {stop "missing netlist $netlist"}
 
-# Floorplan figures in um. The tap pitch is the one of the row template, and
-# tapcell places a tap every two distances in a row, so it gets half of it.
-set tap_pitch 48.00
+# Floorplan figures in um. For a distance of 24 um tapcell places the taps
+# of an inner row 47.52 um apart, staggered by half that from row to row, as
+# the row template gives them.
+set tap_distance 24.00
 set site_height 7.56
 set rows 8
 set core_width 96.00
@@ -59,7 +60,7 @@ make_tracks Metal2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
 make_tracks Metal3 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
 make_tracks Metal4 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
 tapcell -tapcell_master usg_tap_1 -endcap_master usg_endcap_1 \
-    -distance [expr {$tap_pitch / 2.0}]
+    -distance $tap_distance
 
 # Rails on Metal1 and straps on Metal4
 puts "block: power grid"
