@@ -86,9 +86,12 @@ extracted: views
 
 # Liberty files of both corners, and the Verilog delays of the committed tt file
 .PHONY: liberty update-liberty
+# Characterise both corners at once, since each takes a worker for every
+# four cores and a single one on a machine of two.
 liberty: extracted
-	@$(STEP) liberty.tt tclsh char/characterise.tcl tt
-	@$(STEP) liberty.ss tclsh char/characterise.tcl ss
+	@$(STEP) liberty.tt tclsh char/characterise.tcl tt & typical=$$!; \
+		$(STEP) liberty.ss tclsh char/characterise.tcl ss; slow=$$?; \
+		wait $$typical && test $$slow -eq 0
 	@$(STEP) specify tclsh char/specify.tcl lib/usg_tt.lib $(BUILD)/verilog
 
 # Copy the Liberty files of the last make over the committed ones, with their delays

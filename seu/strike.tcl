@@ -910,105 +910,144 @@ proc strike::check_reach {reached} {
     check_swing [dict get $case net] $case $peak $level
 }
 
-# Run the given cases of a node at one charge, in order, and keep each
-# outcome. The first trial of the cases must reach their net.
-#   first     the first trial of these cases
-#   quick     stop at the first case that fails
-#   returns   dict of failing and surviving cases
-proc strike::search_trial {cases trial indices charge first quick trials_name} {
-    upvar 1 $trials_name trials
-    set failing {}
-    set surviving {}
-    set reached {}
-    foreach index $indices {
-        set case [lindex $cases $index]
-        set result [{*}$trial $case $charge]
-        foreach key {failures peak level} {
-            if {![dict exists $result $key]} {
-                error "trial of [dict get $case net] at [femto $charge] fC gave no $key"
-            }
+# Run one case of a node at one charge, keep its outcome, and note the
+# swing of its first run
+#   returns   1 if the case failed
+proc strike::search_run {cases trial index charge trials_name reached_name} {
+    upvar 1 $trials_name trials $reached_name reached
+    set case [lindex $cases $index]
+    set result [{*}$trial $case $charge]
+    foreach key {failures peak level} {
+        if {![dict exists $result $key]} {
+            error "trial of [dict get $case net] at [femto $charge] fC gave no $key"
         }
+    }
+    if {![dict exists $trials $index]} {
         lappend reached [list $case [dict get $result peak] [dict get $result level]]
-        dict lappend trials $index [list $charge [dict get $result failures] [dict get $result peak]]
-        if {[llength [dict get $result failures]] == 0} {
-            lappend surviving $index
-        } else {
-            lappend failing $index
-            if {$quick} break
-        }
     }
-    if {$first} {
-        check_reach $reached
-    }
-    return [dict create failing $failing surviving $surviving]
+    dict lappend trials $index [list $charge [dict get $result failures] [dict get $result peak]]
+    expr {[llength [dict get $result failures]] > 0}
 }
 
-# Order cases by the least charge at which each has failed, then by index
-proc strike::rank {indices trials} {
-    set keyed {}
-    foreach index $indices {
-        set least ""
-        foreach trial [dict get $trials $index] {
-            lassign $trial charge failures
-            if {[llength $failures] > 0 && ($least eq "" || $charge < $least)} {set least $charge}
-        }
-        if {$least eq ""} {error "case $index has not failed yet"}
-        lappend keyed [list $least $index]
+# Return the indices 0 to count - 1 in a fixed shuffled order. A bisection
+# starts again whenever a later case fails below the last one, so cases
+# whose critical charges fall along the table order would each start one.
+proc strike::search_order {count} {
+    set order {}
+    for {set index 0} {$index < $count} {incr index} {lappend order $index}
+    set state 20231
+    for {set last [expr {$count - 1}]} {$last > 0} {incr last -1} {
+        set state [expr {(1103515245 * $state + 12345) % 2147483648}]
+        set other [expr {$state % ($last + 1)}]
+        set swapped [lindex $order $last]
+        lset order $last [lindex $order $other]
+        lset order $other $swapped
     }
-    return [lmap entry [lsort -real -index 0 [lsort -integer -index 1 $keyed]] {lindex $entry 1}]
+    return $order
 }
 
-# Search the least failing charge of one node's cases together. A case that
-# survives a charge at which another case fails is dropped, because every
-# later trial is at a lower charge.
+# Return the charge of a point of the search. Points 0 to 2^steps run from
+# the least charge to the reference and on to the most charge, each part
+# on a log scale, so that the bisections of both parts share one grid.
+proc strike::grid_charge {point} {
+    variable reference_charge
+    variable most_charge
+    variable least_charge
+    variable steps
+    set count [expr {1 << $steps}]
+    if {$point == 0} {return $least_charge}
+    if {$point == $count} {return $reference_charge}
+    if {$point == 2 * $count} {return $most_charge}
+    if {$point < $count} {
+        return [expr {$least_charge * pow($reference_charge / $least_charge, double($point) / $count)}]
+    }
+    expr {$reference_charge * pow($most_charge / $reference_charge, double($point - $count) / $count)}
+}
+
+# Search the least failing charge of one node's cases together. The cases
+# run at the most charge until one fails, and that case is bisected alone on
+# the grid. The other cases then run at the lower end of its interval. A
+# case that fails there has the lower critical charge and is bisected in
+# turn below that point. A case that survives a point is never run again at
+# or below it, which holds while its failures only grow with the charge.
+# A node whose cases all survive the most charge is above it after one run
+# each.
 #   trial     command prefix that takes a case and a charge and returns a
 #             dict of failures, peak and level
 #   returns   dict of outcome (above or at), low, high, least (the index of
 #             a case that fails at high) and trials (by case index, a list
 #             of {charge failures peak})
 proc strike::search {cases trial} {
-    variable reference_charge
     variable most_charge
-    variable least_charge
     variable steps
     if {[llength $cases] == 0} {error "no cases to search"}
+    set count [expr {1 << $steps}]
     set trials [dict create]
-    set active {}
-    for {set index 0} {$index < [llength $cases]} {incr index} {lappend active $index}
+    set reached {}
 
-    # Reference charge first, then the most charge, each on every case
-    set result [search_trial $cases $trial $active $reference_charge 1 0 trials]
-    if {[llength [dict get $result failing]] > 0} {
-        set low $least_charge
-        set high $reference_charge
-    } else {
-        set result [search_trial $cases $trial $active $most_charge 0 0 trials]
-        if {[llength [dict get $result failing]] == 0} {
-            return [dict create outcome above low $most_charge high $most_charge least {} trials $trials]
-        }
-        set low $reference_charge
-        set high $most_charge
+    # Highest point each case survived, -1 where none is known
+    set survived [dict create]
+    foreach index [search_order [llength $cases]] {
+        dict set survived $index -1
     }
-    set active [dict get $result failing]
-    set least [lindex $active 0]
 
-    # Bisect the interval on a log scale. A trial stops at its first failing
-    # case, trying first the cases that failed at the least charge, and the
-    # cases that it did not reach stay in the search.
-    for {set step 0} {$step < $steps} {incr step} {
-        set middle [expr {sqrt($low * $high)}]
-        set result [search_trial $cases $trial [rank $active $trials] $middle 0 1 trials]
-        if {[llength [dict get $result failing]] > 0} {
-            set high $middle
-            set least [lindex [dict get $result failing] 0]
-            set active [lmap index $active {
-                expr {$index in [dict get $result surviving] ? [continue] : $index}
-            }]
-        } else {
-            set low $middle
+    # Run the cases at the most charge until one fails
+    set least ""
+    foreach index [dict keys $survived] {
+        if {[search_run $cases $trial $index $most_charge trials reached]} {
+            set least $index
+            break
         }
+        dict set survived $index [expr {2 * $count}]
     }
-    return [dict create outcome at low $low high $high least $least trials $trials]
+    if {$least eq ""} {
+        check_reach $reached
+        return [dict create outcome above low $most_charge high $most_charge least {} trials $trials]
+    }
+
+    # Bisect one case, then run the others at the lower end
+    set high [expr {2 * $count}]
+    while 1 {
+        set low [expr {max(0, [dict get $survived $least])}]
+        while {$high - $low > 1} {
+
+            # Try the reference first, then halve the interval
+            set middle [expr {$low < $count && $high > $count ? $count : ($low + $high) / 2}]
+            if {[search_run $cases $trial $least [grid_charge $middle] trials reached]} {
+                set high $middle
+            } else {
+                set low $middle
+            }
+        }
+        dict set survived $least $low
+
+        # Stop at the first case that fails at the lower end. Below the
+        # first point lies only the least charge, which is never run, so
+        # there each case runs once at the first point for its record.
+        set next ""
+        dict for {index point} $survived {
+            if {$index == $least || $point >= $low} continue
+            if {$low == 0} {
+                if {![dict exists $trials $index]} {
+                    search_run $cases $trial $index [grid_charge 1] trials reached
+                }
+                dict set survived $index 0
+                continue
+            }
+            if {[search_run $cases $trial $index [grid_charge $low] trials reached]} {
+                set next $index
+                break
+            }
+            dict set survived $index $low
+        }
+        if {$next eq ""} break
+        set least $next
+        set high $low
+    }
+
+    # Check the largest swing over the first run of each case
+    check_reach $reached
+    return [dict create outcome at low [grid_charge $low] high [grid_charge $high] least $least trials $trials]
 }
 
 # Return the record of one case's trials: its least failing charge, or the
@@ -1030,6 +1069,7 @@ proc strike::case_record {case trials} {
 }
 
 # Run one job's cases in a session and write its result lines
+#   returns   the count of failing cases, 0 in qcrit
 proc strike::run_job {session_name job result_path vdd} {
     upvar #0 $session_name session
     variable reference_charge
@@ -1078,6 +1118,15 @@ proc strike::run_job {session_name job result_path vdd} {
     set channel [open $result_path w]
     puts $channel [join $lines \n]
     close $channel
+
+    # Count the failing cases of a job at the reference
+    set failing 0
+    if {$mode ne "qcrit"} {
+        foreach line $lines {
+            if {[llength [dict get [lindex $line 1] failures]] > 0} {incr failing}
+        }
+    }
+    return $failing
 }
 
 # Run one trial of a search in a session
@@ -1108,9 +1157,9 @@ proc strike::worker {settings_path folder} {
         close $channel
         puts "job [dict get $job name]"
         set before [session_cpu $::strike::session]
-        run_job ::strike::session $job $result_path [dict get $settings vdd]
+        set failing [run_job ::strike::session $job $result_path [dict get $settings vdd]]
         puts "job [dict get $job name] took [format %.2f [expr {[session_cpu $::strike::session] - $before}]] s of ngspice CPU"
-        puts "@@finished $job_path"
+        puts "@@finished $job_path $failing"
     }
     puts "@@cpu [session_cpu $::strike::session] $runs"
     session_close $::strike::session
@@ -1159,12 +1208,14 @@ proc strike::read_results {path count mode} {
 }
 
 # Run the jobs on persistent workers, heaviest first, and return their
-# ngspice CPU seconds and runs
-proc strike::run_pool {jobs settings_path folder workers} {
+# ngspice CPU seconds, their runs and the jobs that finished
+#   stop      start no further job once a job has a failing case
+proc strike::run_pool {jobs settings_path folder workers {stop 0}} {
     variable script
     variable pool
     set count [expr {min($workers, [llength $jobs])}]
-    set pool [dict create queue $jobs running {} failed {} done 0 total [llength $jobs] cpu 0.0 runs 0 open 0]
+    set pool [dict create queue $jobs running {} failed {} done 0 total [llength $jobs] cpu 0.0 runs 0 open 0 \
+        stop $stop stopped 0 finished {}]
 
     # Start the workers, one folder each
     for {set index 0} {$index < $count} {incr index} {
@@ -1192,14 +1243,14 @@ proc strike::run_pool {jobs settings_path folder workers} {
         close $channel
         error "the worker on [expr {$job eq {} ? {no job} : [lindex $job 3]}] failed: [lindex [split $text \n] end]"
     }
-    return [list [dict get $pool cpu] [dict get $pool runs]]
+    return [list [dict get $pool cpu] [dict get $pool runs] [dict get $pool finished]]
 }
 
 # Hand a worker its next job, or close its input when none is left
 proc strike::pool_next {channel} {
     variable pool
     set queue [dict get $pool queue]
-    if {[llength $queue] == 0 || [llength [dict get $pool failed]] > 0} {
+    if {[llength $queue] == 0 || [llength [dict get $pool failed]] > 0 || [dict get $pool stopped]} {
         dict set pool running $channel job {}
         catch {chan close $channel write}
         return
@@ -1217,9 +1268,15 @@ proc strike::pool_read {channel} {
     set log [dict get $pool running $channel log]
     while {[gets $channel line] >= 0} {
         puts $log $line
-        if {[string match "@@finished *" $line]} {
+        if {[regexp {^@@finished (\S+) ([0-9]+)$} $line -> job_path failing]} {
+            set job [dict get $pool running $channel job]
             dict incr pool done
-            bench::progress "[lindex [dict get $pool running $channel job] 3] done, [dict get $pool done] of [dict get $pool total]"
+            dict lappend pool finished $job
+            bench::progress "[lindex $job 3] done, [dict get $pool done] of [dict get $pool total]"
+            if {$failing > 0 && [dict get $pool stop] && ![dict get $pool stopped]} {
+                dict set pool stopped 1
+                bench::progress "[lindex $job 3] has $failing failing cases, so no further job starts"
+            }
             pool_next $channel
         } elseif {[regexp {^@@cpu (\S+) (\S+)$} $line -> cpu runs]} {
             dict set pool cpu [expr {[dict get $pool cpu] + $cpu}]
@@ -1311,12 +1368,19 @@ proc strike::main {mode arguments} {
     dict set settings voter_path [file join $extracted $voter.spice]
     dict set settings clock_path [file join $extracted $clock.spice]
 
-    # A quarter of the cores for strike and false_write and half of them for
-    # qcrit, whose runs are twice theirs and more. signoff starts the three
-    # benches at both corners at once, and more processes than cores cost CPU
-    # time per run on this machine without shortening the run much.
-    dict set settings workers [expr {max(1, [bench::cores] / ($mode eq "qcrit" ? 2 : 4))}]
-    foreach {option value} $arguments {
+    # A quarter of the cores for each bench. signoff starts the three benches
+    # at both corners at once, and more processes than cores cost CPU time
+    # per run on this machine without shortening the run much.
+    dict set settings workers [expr {max(1, [bench::cores] / 4)}]
+    dict set settings all 0
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments option]
+        if {$option eq "--all"} {
+            dict set settings all 1
+            continue
+        }
+        if {[llength $arguments] == 0} {error "option $option needs a value"}
+        set arguments [lassign $arguments value]
         switch -- $option {
             --voter {dict set settings voter_path $value}
             --clock {dict set settings clock_path $value}
@@ -1415,16 +1479,25 @@ proc strike::main {mode arguments} {
     puts $channel [dict create decks $decks vdd $vdd]
     close $channel
 
-    # Run the heaviest jobs first
+    # Run the heaviest jobs first. A failing job ends the strike benches
+    # early, because a planted fault would otherwise run every case at
+    # both corners to prove one failure.
     set jobs [lsort -integer -decreasing -index 4 $jobs]
-    lassign [run_pool $jobs $settings_path $folder [dict get $settings workers]] worker_cpu worker_runs
+    set stop [expr {$mode ne "qcrit" && ![dict get $settings all]}]
+    lassign [run_pool $jobs $settings_path $folder [dict get $settings workers] $stop] worker_cpu worker_runs finished
     set runs [expr {$runs + $worker_runs}]
     set cpu [expr {$cpu + $worker_cpu}]
+    if {[llength $finished] < [llength $jobs]} {
+        if {!$stop} {error "[llength $finished] of [llength $jobs] jobs finished"}
+        bench::progress "stopped after a failing job, [llength $finished] of [llength $jobs] jobs ran, and upsets counts their cases only"
+        set count 0
+        foreach job $finished {incr count [lindex $job 2]}
+    }
 
     # Collect the results
     set records {}
     set nodes {}
-    foreach job $jobs {
+    foreach job $finished {
         set results [read_results [lindex $job 1] [lindex $job 2] $mode]
         lappend records {*}[dict get $results cases]
         lappend nodes {*}[dict get $results nodes]

@@ -332,11 +332,11 @@ test strike.search_above_reference {brackets [search_for 1.041e-12] 1.041e-12 $d
 test strike.search_below_most {brackets [search_for 9.99e-12] 9.99e-12 $decade_step} inside
 test strike.search_below_reference {brackets [search_for 1.039e-12] 1.039e-12 $below_step} inside
 
-# A node that survives the most charge, after one run of each case at each end
+# A node that survives the most charge, after one run of each case
 test strike.search_above_most {
     set found [search_for {10.01e-12 20e-12}]
     list [dict get $found outcome] [dict get $found low] [dict get $::calls case0] [dict get $::calls case1]
-} {above 10e-12 2 2}
+} {above 10e-12 1 1}
 
 # Two cases of one node with unequal thresholds, in both orders
 test strike.search_least_first {
@@ -349,18 +349,98 @@ test strike.search_least_second {
     list [brackets $found 2e-12 $decade_step] [dict get $found least]
 } {inside 1}
 
-# A case that survives a trial at which another fails is dropped: at
-# 3.22 pC case0 survives and case1 fails, so case0 runs no more
-test strike.search_drops_survivor {
-    search_for {6e-12 2e-12}
-    dict get $::calls case0
-} 3
+# A later case below the reference, where the first is above it
+test strike.search_least_below_reference {
+    set found [search_for {3e-12 0.5e-12}]
+    list [brackets $found 0.5e-12 $below_step] [dict get $found least]
+} {inside 1}
 
-# A case that survives the reference where another fails never runs at 10 pC
-test strike.search_drops_at_reference {
-    search_for {0.5e-12 3e-12}
-    dict get $::calls case1
+# Run a search whose cases the search visits in the order of the given
+# thresholds, each named by its place in that order
+proc search_in_order {thresholds {trial threshold_trial}} {
+    set ::calls [dict create]
+    set ::charges [dict create]
+    set order [strike::search_order [llength $thresholds]]
+    set cases [lrepeat [llength $thresholds] {}]
+    foreach index $order threshold $thresholds place [lsearch -all $thresholds *] {
+        lset cases $index [stand_in visit$place $threshold]
+    }
+    set ::search_cases $cases
+    strike::search $cases $trial
+}
+
+# Stand-in trial that keeps each charge, with a swing of 0.4 V below 0.3 pC
+proc charge_trial {case charge} {
+    dict lappend ::charges [dict get $case net] $charge
+    set swing [expr {$charge < 0.3e-12 ? 0.4 : 5.0}]
+    set failures [expr {$charge >= [dict get $case threshold] ? {{master bit changed}} : {}}]
+    return [dict create failures $failures peak $swing level 0.0]
+}
+
+# A case visited later runs once, at the lower end of the first case's
+# interval, where it survives
+test strike.search_later_once {
+    set found [search_in_order {2e-12 6e-12} charge_trial]
+    list [llength [dict get $::charges visit1]] [expr {[dict get $::charges visit1] == [dict get $found low]}]
+} {1 1}
+
+# A case that survives the most charge never runs again
+test strike.search_drops_at_most {
+    search_for {20e-12 3e-12}
+    dict get $::calls case0
 } 1
+
+# A later case that fails is bisected from the reference first
+test strike.search_later_reference_first {
+    search_in_order {3e-12 0.5e-12} charge_trial
+    lindex [dict get $::charges visit1] 1
+} 1.04e-12
+
+# Return the name of the least case of a search
+proc least_name {found} {
+    dict get [lindex $::search_cases [dict get $found least]] net
+}
+
+# Three cases, each below the one before in the order of the search
+test strike.search_three_falling {
+    set found [search_in_order {5e-12 3e-12 2e-12}]
+    list [brackets $found 2e-12 $decade_step] [least_name $found]
+} {inside visit2}
+
+# A node at the first point of the grid, in both orders, where each case
+# still runs once
+test strike.search_first_point_low_first {
+    set found [search_in_order {10.2e-15 5e-12}]
+    list [dict get $found low] [dict keys $::calls]
+} {10e-15 {visit0 visit1}}
+
+test strike.search_first_point_low_second {
+    set found [search_in_order {5e-12 10.2e-15}]
+    list [dict get $found low] [lsort [dict keys $::calls]]
+} {10e-15 {visit0 visit1}}
+
+# The least case failed at the upper end itself, which the node line reads
+test strike.search_least_at_high {
+    set found [search_in_order {5e-12 3e-12 0.7e-12 2e-12}]
+    set hits 0
+    foreach trial [dict get $found trials [dict get $found least]] {
+        if {[lindex $trial 0] == [dict get $found high] && [llength [lindex $trial 1]] > 0} {incr hits}
+    }
+    list [least_name $found] $hits
+} {visit2 1}
+
+# Critical charges that fall along the table order cost no more than a few
+# bisections
+test strike.search_falling_table {
+    set thresholds {}
+    for {set index 0} {$index < 96} {incr index} {
+        lappend thresholds [expr {9e-12 - $index * 0.07e-12}]
+    }
+    set found [search_for $thresholds]
+    set runs 0
+    dict for {name calls} $::calls {incr runs $calls}
+    list [brackets $found [lindex $thresholds end] $decade_step] [expr {$runs <= 150 ? "within 150 runs" : "$runs runs"}]
+} {inside {within 150 runs}}
 
 # A later trial far below the critical charge may move the net less than
 # 0.5 V, but the first trial must reach it (DR13)
@@ -374,6 +454,13 @@ test strike.search_quiet_low_trial {
     brackets [strike::search [list [stand_in case0 0.25e-12]] quiet_trial] 0.25e-12 $below_step
 } inside
 
+# A case visited later whose one run, at 0.25 pC, moves the net 0.4 V
+test strike.search_quiet_later_case {
+    set found [search_in_order {0.25e-12 5e-12} charge_trial]
+    list [brackets $found 0.25e-12 $below_step] [llength [dict get $::charges visit1]] \
+        [expr {[lindex [dict get $::charges visit1] 0] < 0.3e-12}]
+} {inside 1 1}
+
 test_error strike.search_missed_first_trial {
     strike::search [list [stand_in case0 2e-12 0.45]] threshold_trial
 } {a strike on case0 (up, mid) moved it only 0.450 V, so it did not reach the net}
@@ -385,16 +472,7 @@ proc broken_trial {case charge} {
 
 test_error strike.search_broken_trial {
     strike::search [list [stand_in case0 2e-12]] broken_trial
-} {trial of case0 at 1040.0 fC gave no peak}
-
-# Ranking by the least failing charge, in both orders
-test strike.rank_low_second {
-    strike::rank {0 1} {0 {{10e-12 {x} 1.0} {3e-12 {x} 1.0}} 1 {{10e-12 {x} 1.0} {2e-12 {x} 1.0}}}
-} {1 0}
-
-test strike.rank_low_first {
-    strike::rank {0 1} {0 {{10e-12 {x} 1.0} {2e-12 {x} 1.0}} 1 {{10e-12 {x} 1.0} {3e-12 {x} 1.0}}}
-} {0 1}
+} {trial of case0 at 10000.0 fC gave no peak}
 
 # Record of a case: its least failing charge, or the most it survived
 set record_case [dict create net n direction up bit 0 waveform rise data same phase mid time 1e-10 edge 2.2e-9]
@@ -513,6 +591,37 @@ test_error strike.unknown_net {
     }
     if {$status} {error $message} else {set message}
 } {listed net no_such_net is not in the harness}
+
+# Worker pool with a stand-in worker whose jobs give their failing counts
+proc pool_for {counts stop} {
+    set folder [file join $::work pool]
+    file delete -force $folder
+    file mkdir $folder
+    set jobs {}
+    set index 0
+    foreach failing $counts {
+        set path [file join $folder job$index]
+        set channel [open $path w]
+        puts $channel $failing
+        close $channel
+        lappend jobs [list $path $path.result 1 job$index 1]
+        incr index
+    }
+    set kept $strike::script
+    set strike::script [file join $::cases stand_in_worker.tcl]
+    set status [catch {strike::run_pool $jobs {} $folder 1 $stop} result]
+    set strike::script $kept
+    if {$status} {error $result}
+    lassign $result cpu runs finished
+    list $cpu $runs [lmap job $finished {lindex $job 3}]
+}
+
+# A failing job stops the pool after it, unless every job must run
+test strike.pool_stops {pool_for {0 2 0 0} 1} {0.5 1 {job0 job1}}
+test strike.pool_runs_all {pool_for {0 2 0 0} 0} {0.5 1 {job0 job1 job2 job3}}
+test strike.pool_passing {pool_for {0 0 0} 1} {0.5 1 {job0 job1 job2}}
+
+test_error strike.pool_crash {pool_for {0 crash 0} 1} {the worker on job1 failed*}
 
 # Broken waveform row
 test_error strike.garbled_wave {
