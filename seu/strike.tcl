@@ -868,8 +868,11 @@ proc strike::attempt {session_name case charge vdd place source wave_path step {
         lappend commands "alter @$source\[exp\] = [pulse_vector $current [dict get $case time]]"
     }
 
-    # Run and write the waveform, then idle the strike source again
-    lappend commands "option method=$integration" "tran $step $stop" "wrdata $wave_path [join [vectors $case]]"
+    # Run and write the waveform, then idle the strike source again. Drop
+    # the run's vectors, since ngspice keeps every plot of a session, and
+    # hundreds of runs cost memory and about 8% of the CPU time.
+    lappend commands "option method=$integration" "tran $step $stop" "wrdata $wave_path [join [vectors $case]]" \
+        "destroy all"
     file delete -force $wave_path
     incr runs
     set status [catch {send $channel $commands} message options]
