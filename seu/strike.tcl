@@ -1371,10 +1371,11 @@ proc strike::main {mode arguments} {
     dict set settings voter_path [file join $extracted $voter.spice]
     dict set settings clock_path [file join $extracted $clock.spice]
 
-    # A quarter of the cores for each bench. signoff starts the three benches
-    # at both corners at once, and more processes than cores cost CPU time
-    # per run on this machine without shortening the run much.
-    dict set settings workers [expr {max(1, [bench::cores] / 4)}]
+    # A quarter of the cores for each bench, since signoff runs the three
+    # benches at both corners side by side where it has the cores. Two at
+    # least, because signoff runs a planted fault's bench one corner at a
+    # time, which on a machine of two cores would leave one idle.
+    dict set settings workers [expr {max(2, [bench::cores] / 4)}]
     dict set settings all 0
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments option]
