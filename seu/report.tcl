@@ -10,8 +10,8 @@ proc read_table {path} {
     close $channel
     set records {}
     foreach line [lrange $lines 2 end] {
-        if {![regexp {^(\S+)\s+(down|up)\s+([01])\s+(rise|fall)\s+(same|opposite)\s+(\S+)\s+(>?[0-9.]+)\s+(-?[0-9.]+)\s+(pass|fail.*)$} \
-            $line -> net direction bit waveform data phase charge peak result]} {
+        if {![regexp {^(\S+)\s+(down|up)\s+([01])\s+(rise|fall|low|high)\s+(same|opposite)\s+(\S+)\s+([12])\s+(>?[0-9.]+|-)\s+(-?[0-9.]+)\s+(pass|fail.*)$} \
+            $line -> net direction bit waveform data phase bits charge peak result]} {
             error "unparsed line in $path: $line"
         }
         lappend records [dict create net $net direction $direction charge $charge peak $peak result $result]
@@ -107,6 +107,9 @@ proc read_figures {path} {
     }
     return $figures
 }
+
+# Run as a program only, so that the tests can read the procedures
+if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} return
 
 # Write the figures and the tables of both corners
 set root [file dirname [file dirname [file normalize [info script]]]]
