@@ -64,9 +64,9 @@ LU.a and LU.b among its rules, and to LVS.
 Results
 -------
 
-The figures come from the ``make views extracted block`` run that landed
-with this page, as ``pnr/block.tcl`` prints them into
-``build/log/block.openroad.log``.
+The figures come from the ``.ci/run`` that landed with this page, as
+``pnr/block.tcl`` and OpenROAD print them into
+``build/log/block.openroad.log``, and the wall time as ``.ci/run`` printed it.
 
 .. list-table::
    :header-rows: 1
@@ -75,33 +75,34 @@ with this page, as ``pnr/block.tcl`` prints them into
    * - Figure
      - Value
    * - Die
-     - 100.80 x 75.60 um
+     - 116.16 x 75.60 um
    * - Core, 8 rows
-     - 80.64 x 60.48 um
+     - 96.00 x 60.48 um
    * - Cells other than fillers
-     - 2776.0 um2
+     - 3469.1 um2
    * - Utilisation of the core
-     - 56.9%
+     - 59.7%
    * - Routed wire length
-     - 1997 um
+     - 2257 um
    * - Vias
-     - 338
+     - 341
    * - Taps and end cells
-     - 20 and 16
+     - 17 and 16
    * - Fillers of 4, 2 and 1 sites
-     - 131, 17 and 21
+     - 147, 20 and 16
    * - Wall time of the three steps
-     - 10.1 s on 8 cores
+     - 24.6 s on 2 cores
 
 Taps
 ----
 
-``tapcell`` gets half the tap pitch of the row template (see "Row template",
-section "Tap pitch") as its distance, because it staggers the taps of
-neighbouring rows. It places a tap every 37.44 um along each inner row,
-shifted by half that between neighbouring rows, and every 18.72 um along the
-top and bottom rows, which have only one neighbour. The flip-flop, 33.60 um
-wide, fits between two taps of a row.
+``tapcell`` gets a distance of 24 um and staggers the taps of neighbouring
+rows by it. It places a tap every 47.52 um along each inner row, shifted by
+half that between neighbouring rows, and every 23.04 um along the top and
+bottom rows, which have only one neighbour (see "Row template", section "Tap
+pitch"). The flip-flop, 44.64 um wide, fits between two taps of an inner row.
+The end cells carry a tie of each well, which covers the row ends that the
+taps leave.
 
 Pin access
 ----------

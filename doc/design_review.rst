@@ -3,11 +3,14 @@ Design review
 
 The design review worked the first plan in three independent passes, on
 ordinary operation, on limits and errors, and on the budgets, and kept only
-faults with a failing case. The table below holds its findings DR1 to DR10,
-which "Design review of the first plan" sets out in full. Each row gives the
-finding, the case that fails under the first plan, the fix that "ugshiftguard
-architecture" now carries, and the test or run that covers it with the part
-that brings it.
+faults with a failing case. The first table below holds its findings DR1 to
+DR10, which "Design review of the first plan" sets out in full. Each row
+gives the finding, the case that fails under the first plan, the fix that
+"ugshiftguard architecture" now carries, and the test or run that covers it
+with the part that brings it. Later sections hold the review of the four-line
+chaining (DR11 to DR16), the three cases of the second review, and the
+reviews of the clocked-inverter slave before it was drawn, of the end cell
+ties and of the critical-charge search.
 
 Strikes are at the reference charge of 1.04 pC unless a charge is given.
 
@@ -19,7 +22,9 @@ holds the row template and the tap, end, voter and clock pair cells, with
 sign-off in CI. The second, "Hardened flip-flop", adds ``usg_dicedff_1`` and
 its capture bench, the third, "Routed block", places and routes the cells
 in a test block, and the fourth, "Strike study", strikes the hardened bit.
-These exist now. The part "Layout proofs" is not yet filed.
+The parts "Four-line chaining", "Fast slave write", "Liberty files" and
+"Layout proofs" followed. The baseline flip-flop and the macro are not built
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +120,10 @@ These exist now. The part "Layout proofs" is not yet filed.
        node for each slave node.
      - Planted netlists in the isolation check's tests, one for each kind of
        merge
-     - Layout proofs, not written yet
+     - Layout proofs. ``seu/isolation.tcl`` follows transfer paths from every
+       DICE node of the extracted netlist, and ``tests/isolation_test.tcl``
+       holds a planted netlist for each merge of the plan, each of which it
+       finds, and a netlist that keeps every rule, in which it finds none.
    * - DR7, clock edge and Liberty model of the flip-flop
      - Medium
      - The clock pair inverts, so a flip-flop that captures on rising CKA
@@ -143,14 +151,9 @@ These exist now. The part "Layout proofs" is not yet filed.
        2 cores.
      - The wall time of each step that the CI run prints at each landing,
        against 60 minutes scaled to 2 cores
-     - Row template and first cells prints the step times from its first
-       landing. The Strike study runs one bit, each case from ``.ic`` for
-       7 ns, one ngspice process for each net, direction and stored bit, and
-       only ``strike`` for the faults. A clean clone ran ``.ci/run`` in 43 min
-       on 8 cores, 42 of them in ``signoff run``, with 129 min of CPU time in
-       all. On the 2-core machine of the budget that is more than 60 min,
-       mostly the bisections of ``qcrit``, so the finding is not met there
-       yet.
+     - Not met on 2 cores. The harness, the short cases and the faults on
+       ``strike`` alone stand, and DR12 below carries the budget since the
+       four-line chaining, with the CPU time of each step.
    * - DR9, the flip-flop was too wide for the taps
      - High
      - A flip-flop of 50 transistors at the 0.83 um gate pitch is at least
@@ -163,13 +166,17 @@ These exist now. The part "Layout proofs" is not yet filed.
        LU.b) with room left for the widest cell.
      - The tap pitch arithmetic in "Row template", section "Tap pitch", and the
        kit's LU.a and LU.b rules on the routed block and on the macro
-     - Row template and first cells gives the arithmetic. The flip-flop is
-       29.28 um wide and fits between two taps, with substrate tie columns
-       beside its DICE nodes. Its NWell ties come from the tap cells, because
-       a pSD hole inside the cell needs a mask hint that Magic writes
-       incompletely there. The Routed block part places taps at that pitch,
-       and the kit's deck with LU.a and LU.b passes on the routed block in
-       ``signoff``'s routed check. The macro follows later.
+     - Row template and Fast slave write. The flip-flop with its clocked
+       inverter slave is 44.64 um wide. It carries substrate tie columns
+       beside its DICE nodes and NWell tie columns over its slave write, whose
+       pSD holes Magic writes when the hint is set before any paint. The taps
+       stand 47.52 um apart, staggered by half a pitch from row to row, so that
+       a diffusion far from the taps of its row lies near one of the next
+       row (see "Row template", section "Tap pitch"). tapcell starts the taps
+       of a row up to a pitch from its end, so the end cells carry a tie of
+       each well. ``signoff``'s drc check places the cell between two taps
+       and passes LU.a there, and its routed check passes on the block. The
+       macro follows later.
    * - DR10, single-node outputs let one strike move two voter inputs
      - Medium
      - Any three of the four slave nodes include neighbours. A struck node
@@ -181,12 +188,110 @@ These exist now. The part "Layout proofs" is not yet filed.
        bench at ss shows that the sizing keeps the neighbour below the driver's
        threshold.
      - The strike bench's voted-output rule at tt and ss on every slave node
-     - Hardened flip-flop. QA, QB and QC each come from a C-element on the
-       same-state pair Y1 and Y3. The strike bench that shows it after
-       extraction comes with the Strike study and is not built yet.
+     - Hardened flip-flop and Fast slave write. QA to QD each come from a
+       C-element on the same-state pair Y1 and Y3, and the ``strike`` bench
+       fails no case on a slave node or a C-element at tt or ss (see "Strike
+       study", section "Results").
 
-No covering test of a later part exists yet. Each one stands in the pending
-list of the sign-off configuration until its part lands.
+The macro's tests, the baseline flip-flop's critical charge and the shift
+bench stand in the pending list of the sign-off configuration until their
+parts land.
+
+Review of the four-line chaining
+--------------------------------
+
+The four-line chaining (every bit's four outputs drive the four data pins of
+the next bit) had a review of its own, kept apart from the change, with a
+second simulation written apart from the project's benches. The table gives
+its findings DR11 to DR16, which "Design review of the first plan",
+section "Review of the four-line chaining", sets out in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 30 26 22 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test
+     - State
+   * - DR11, the weakest critical charge was a coincidence of picoseconds
+     - High
+     - At ss, X2 holding 1 and pulled up 0.1 ns before CK falls failed only
+       by the rule on two same-state nodes, for a few picoseconds, at
+       1051 fC. The swing of X2 coupled through about 3.2 fF of wiring into
+       X1 and X3.
+     - Keep the rule. Give the cell margin at the cause, report for each
+       node the rule that failed, and aim at 10% above the reference at ss.
+     - ``harness.toward_stored_tt`` and ``_ss`` strike X2 up 0.5, 0.3 and
+       0.1 ns before CK falls at 1.04 pC, and the ``qcrit`` node table
+     - Fixed. The Metal2 tracks of the master keep each node beside its
+       same-state partner, so X2 now lies next to X0 and X1 only, and the
+       master devices are 1 um NMOS and 0.75 um PMOS. The node table of
+       "Strike study", section "Results", gives the least charge at ss and
+       its rule. It is above the reference but short of the 10% aim.
+   * - DR12, the strike study could not meet its CPU budget
+     - High
+     - Opposite data doubles the cases, and a second bit costs about twice as
+       much per run, so the review counted 74 to 79 CPU minutes for
+       ``qcrit`` alone.
+     - Start each search at the reference, bisect only the interval where
+       the case turns over, share one search per node, run the next bit only
+       where it can capture a wrong bit, and print the CPU time of each bench.
+     - The runs and CPU seconds that each bench prints, and the step times
+       of ``.ci/run``
+     - Not met. Each ngspice process parses its decks once, runs every case
+       by altering its sources and drops each run's vectors, the search
+       bisects one case at a time (see "Review of the critical-charge
+       search"), and a failing job stops ``strike`` and ``false_write``.
+       The study of the ``.ci/run`` on two cores took 5318 ngspice CPU
+       seconds, 89 minutes against the budget of 30, and the whole run 73
+       minutes. ``qcrit`` takes 60% of it, and most of its runs are the
+       single runs at 10 pC of the 35 nodes at tt and 32 at ss that survive
+       that charge. "Strike study", section "Results", gives the runs and
+       CPU time of each bench. No case was dropped to meet the budget.
+   * - DR13, a low trial could end a search as a missed strike
+     - Medium
+     - A node of 250 fC moves only 0.4 V at a trial of 56 fC, which the
+       0.5 V test would read as a strike on a missing net.
+     - Apply the test at the first trial only.
+     - ``strike.search_quiet_low_trial`` and
+       ``strike.search_missed_first_trial``
+     - Fixed. The test takes the largest swing of a node's first trials, so
+       a clock line that switches while a strike lasts does not end the run
+       either (``strike.reach_switching_first`` and ``_last``).
+   * - DR14, a single serial input put a shared net at the macro boundary
+     - Medium
+     - With two macros cascaded, a strike on the driver of the first's SO
+       reaches all four data pins of the second's bit 0.
+     - Four serial inputs SI[3:0], one for each data pin of bit 0, and rule
+       I6 at the boundary.
+     - Rule I6 of the isolation check on the block's DEF, and
+       ``isolation.block_shared_pins``
+     - Fixed in the routed block, whose ports are SI[3:0] and SO[3:0]. The
+       macro, where the check moves to its netlist, is not built yet.
+   * - DR15, one clock net fed both clock inverters
+     - Medium
+     - With CK stopped, a strike on its driver pulses both clock lines and
+       the register shifts by one bit.
+     - Two clock inputs, CK0 for CKA and CK1 for CKB, and a guide that says
+       what tying them together costs.
+     - The ``strike`` bench's pulse of 1 ns on CK0 alone, with the clock
+       stopped low and high, the data pins and the next bit at the other bit
+     - Fixed. The clock pair has the two inputs in every view, and the four
+       pulse cases leave both bits in place at tt and ss.
+   * - DR16, a disturbed master delayed the slave's write of new data
+     - High
+     - At ss, a strike pulling X2 down from 0.4 ns before to 0.33 ns after
+       CK rises, with new data entering the slave, left Y short of the new
+       bit 3 ns after the edge (five of 96 random cases).
+     - A slave written both ways, and strikes across the rising edge with
+       new data and after each edge in the fixed cases.
+     - The five cases as ``harness.campaign_*`` tests at ss, and the new
+       cases in ``strike`` and ``qcrit``
+     - Fixed. Each slave node now has a clocked inverter from one master
+       node, and the five cases pass.
 
 Second review
 -------------
@@ -204,25 +309,25 @@ sections below the case and the rule that answers it.
      - State
      - Where it stands
    * - 1, a voter strike shifted into the next bit
-     - Still open, listed
-     - ``tests/shift_strike_test.tcl`` strikes a two-bit chain of the
-       schematic netlists. Strikes 0.5 and 0.3 ns before CK rises are
-       captured by the second bit and stay listed misses. Strikes 0.1 ns
-       before it pass.
+     - Fixed
+     - The four outputs of a bit drive the four data pins of the next, and
+       the voter drives only its output Q[i]. ``tests/shift_strike_test.tcl``
+       strikes QA to QD and Y of the extracted first bit 0.5, 0.3 and 0.1 ns
+       before CK rises, in both states and directions, and the second bit
+       ends right in all 60 cases.
    * - 2, spacing leaves out the clock and other redundant nets
-     - Not built yet
-     - The hardened flip-flop has no local clock inverter, and the clock
-       pair's drain diffusions are drawn 2.24 um apart. The spacing measure
-       that would prove it is not written, and the pending row
-       ``shiftguard:spec:same_state_spacing`` carries the rule.
+     - Fixed
+     - The spacing measure takes its pairs from the netlist: the same-state
+       nodes, every net on the write paths of two same-state nodes, the local
+       clock complements, the four output drivers and the clock pair's
+       drains. The flip-flop's two local inverters stand a pull-down pair
+       apart. The figure and every pair are in the cell's page.
    * - 3, no strike case sets opposite data at a closed latch
-     - Fixed for ``strike``, open for ``qcrit``
-     - The ``false_write`` bench runs the cases with D against the closed
-       master and with the master and D against the closed slave (see
-       "Strike study", section "Cases"), judged by the project's own row
-       ``false_write_upsets``. The ``qcrit`` bench runs only the cases with
-       the same data, to keep the CI run within its time, and the baseline
-       flip-flop is not built.
+     - Fixed
+     - ``false_write`` runs the cases with the data pins against the closed
+       master and with the master and the data pins against the closed
+       slave, and ``qcrit`` searches the cases of both data. The baseline
+       flip-flop, whose bench must do the same, is not built.
 
 Case 1, a voter strike shifted into the next bit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -267,3 +372,208 @@ shifting, the same strike writes 0 and the bit is lost.
 The rule runs every case also with D opposite the closed master, and with the
 master and D opposite the closed slave, and judges each latch against its own
 expected value, in ``strike``, ``qcrit`` and ``qcrit_baseline``.
+
+Review of the clocked-inverter slave
+------------------------------------
+
+Before the new slave write was drawn, a review kept apart from its design
+took the requirements, the plan and the proposed schematic-level netlist,
+and tried to break it with decks of its own at tt, ss and an extra ff stress
+corner. It found no failing strike case at 1.04 pC, nor at 1.144 pC at ss,
+in 3652 cases at each corner, and no failure of hold, of a clock pulse on
+one line or of capture with 30 mismatch samples. It reported four findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 34 20 18
+
+   * - Finding
+     - Severity
+     - Case
+     - Fix and covering test
+     - State
+   * - The bench would run the new slave nets without the next bit
+     - Medium
+     - The bench's list of next-bit nets named the first slave's nets, and
+       none of the new write lines, stacks or local complements matched it.
+     - Read the list from the netlist: the slave nodes, every net on their
+       write paths, the clock lines with their complements and the output
+       stages. ``strike.next_bit_nets_slave_write``
+     - Fixed
+   * - The bench's clock load per flip-flop was too low for the new cell
+     - Low
+     - The bench took 17.8 fF per flip-flop on each clock line, where the
+       new cell draws more.
+     - Measure the extracted cell's charge over swing on CKA at tt, 22.8 fF,
+       and load each line with seven such flip-flops.
+       ``harness.flop_clock_load`` compares the constant with the measure
+       within 10%.
+     - Fixed
+   * - Clock to QA passes 0.65 ns once the voter and wiring load QA
+     - Low
+     - At schematic level, 497 to 501 ps with the next bit alone, 639 to
+       677 ps with the voter and 2 fF of wiring on every internal net.
+     - None drawn. The cell's page gives clock to QA after extraction with
+       the next bit as the load, which is past the aim.
+     - Open, reported
+   * - A strike on ``ckb_complement`` couples into Y0 and Y2 together
+     - Low
+     - The complement gates a device at every slave node, and with 0.5 fF of
+       coupling to each of Y0 and Y2 nine cases failed at 1.04 pC at
+       schematic level. The extracted cell couples it by 0.63 fF into Y2
+       and 0.12 fF into Y0, and by 2.29 fF into ``cka_complement``, whose
+       Metal2 track runs beside it.
+     - Read the complement's critical charge after extraction in the
+       ``qcrit`` node table.
+     - Closed. After extraction ``ckb_complement`` fails at 5678.8 fC at
+       tt and 3341.0 fC at ss, and ``cka_complement`` survives 10 pC at tt
+       and fails at 7807.1 fC at ss, each more than three times the
+       reference. The ``qcrit`` node tables of the ``.ci/run`` that landed
+       with this page give them.
+
+The review's ff runs, the 1.144 pC campaign and its hold and skew sweeps
+were not repeated on the extracted cell. The strike benches after extraction
+run at tt and ss only.
+
+
+Review of the end cell ties
+---------------------------
+
+The end cell with a tie of each well had a review of its own, kept apart
+from the change. The review built the routed block in a clone, passed it
+through ``signoff``'s drc, abutment and routed checks, and measured the
+distance from every diffusion band to the nearest tie on 1770 floorplans of
+one to eight rows, and on 120 floorplans cut by a hard macro, each with
+OpenROAD's tapcell. The farthest diffusion lay 11.9 um from an NWell tie and
+12.1 um from a substrate tie. The same model with the old end cell gave
+23.2 um at a row start of the routed block. The review reported five
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 34 20 18
+
+   * - Finding
+     - Severity
+     - Case
+     - Fix and covering test
+     - State
+   * - A macro tiled in columns breaks LU.a between its bits
+     - Medium
+     - The flip-flop's first NWell tie starts 21.665 um from its left side.
+       In a macro row of end cell, flip-flop, voter, flip-flop, voter and
+       end cell, the first voter's PMOS diffusion lies 21.75 um from an
+       NWell tie, because columns repeat in every row with no stagger.
+     - Put a tap between the first bit's voter and the second bit's
+       flip-flop, which leaves the farthest diffusion 10.65 um from a tie.
+       ``signoff``'s drc check on the macro, and a test of the tiler's
+       cell order.
+     - Open until the macro is built. "Row template", section "Tap pitch",
+       states the need.
+   * - The README gave the old end cell and flip-flop
+     - Low
+     - Two sites and 7.26 um2 for the end cell, 70 sites for the
+       flip-flop.
+     - Take the sites and areas from the LEF views and the ``lvs`` check.
+     - Fixed
+   * - The tap pitch section did not match tapcell
+     - Low
+     - tapcell places inner rows' taps 47.52 um apart, with 46.08 um of
+       room, and the top and bottom rows' taps 23.04 um apart.
+     - Give the positions from the block's DEF and the arithmetic at both
+       row ends.
+     - Fixed
+   * - The block page gave the tap figures of an older floorplan
+     - Low
+     - A pitch of 37.44 um and a flip-flop 33.60 um wide.
+     - Take the figures from the block's log.
+     - Fixed
+   * - The end cell cited the rules of transistor diffusion
+     - Low
+     - NW.c1 and NW.d1 instead of NW.e1 for the NWell tie. All are
+       0.62 um, so nothing failed.
+     - Cite NW.e1.
+     - Fixed
+
+"ugshiftguard architecture" still describes the end cell as closing NWell
+and ThickGateOx only. The library departs from it there.
+
+Review of the critical-charge search
+------------------------------------
+
+The plan bisects the cases of a node together, and a trial at which no
+case fails runs every case that is left. That cost 369 ngspice runs on
+``xflop.x0`` at tt. The search now bisects one case at a time on a fixed
+grid, and runs each other case once at the lower end of the interval (see
+"Strike study", section "Critical charge"). On ``xflop.x0`` it gave the same
+interval, 2562.6 to 2608.3 fC, in 134 runs. The change had a review of its
+own, kept apart from it. The review read the plan, DR11 to DR13 and both
+versions of the search, ran both searches on 2000 stand-in nodes with
+thresholds in random, rising and falling order, and ran the changed tests.
+It started no ngspice. Both searches gave the same interval on every
+stand-in node. The review reported seven findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 34 20 18
+
+   * - Finding
+     - Severity
+     - Case
+     - Fix and covering test
+     - State
+   * - Most cases no longer run at the reference charge
+     - Medium
+     - A stand-in case that fails only between 0.5 and 1.5 pC, beside a
+       case that fails from 5 pC, gives 4929.7 fC where the plan's search
+       gives 485.4 fC. A case whose failure is not monotone in charge can
+       come from the rule on two same-state nodes, which is judged at the
+       time points that ngspice writes. No such case was shown in ngspice.
+     - Run every case at the reference first, or state the assumption.
+     - Accepted. ``strike`` and ``false_write`` run every case of
+       ``qcrit`` at the reference charge at both corners, so such a case
+       still fails the sign-off. The plan's search misses other windows
+       between its own trials. "Strike study" states the assumption.
+   * - A node at the first grid point ended the job with an error
+     - Medium
+     - A case that fails at 10.4 fC left the other cases without a run,
+       and the job stopped on a missing record.
+     - Run each remaining case once at the first point.
+       ``strike.search_first_point_low_first`` and ``_second``
+     - Fixed
+   * - The run count depended on the case order
+     - Medium
+     - 96 cases whose thresholds fall along the table order took 766 runs,
+       because each case started a new bisection.
+     - Visit the cases in a fixed shuffled order.
+       ``strike.search_falling_table`` allows 150 runs.
+     - Fixed
+   * - The guide and the plan described the shared bisection
+     - Medium
+     - "Strike study" said that every case runs at the reference first and
+       that the reach check applies there.
+     - Rewrite the section on the critical charge.
+     - Fixed in "Strike study". "ugshiftguard architecture" and DR12 of
+       "Design review of the first plan" still describe the shared
+       bisection, and the library departs from them there.
+   * - The table of every case lost its verdicts at 10 pC
+     - Low
+     - 40 cases of ``xflop.x0`` that failed at 10 pC now show only the
+       charge at which they passed.
+     - Say what a passing case records.
+     - Fixed in "Strike study". You can run a net with ``--nets`` to see
+       more of its cases.
+   * - The search tests missed the new paths
+     - Low
+     - An altered search that checks each first run alone, or that halves
+       without trying the reference first, passed every changed test.
+     - ``strike.search_quiet_later_case``,
+       ``strike.search_later_reference_first``,
+       ``strike.search_three_falling`` and ``strike.search_least_at_high``
+     - Fixed
+   * - A search procedure kept an argument that no caller used
+     - Low
+     - Every call ran one case, so the argument that stopped a trial at
+       its first failing case did nothing.
+     - Run one case per call.
+     - Fixed

@@ -248,9 +248,9 @@ in the same way. The proposal's figures are its own.
 Characterisation time
 ---------------------
 
-Characterising every cell at both corners took 729 s of CPU time, 12.2
+Characterising every cell at both corners took 701 s of CPU time, 11.7
 minutes of the 16 that the plan allows, as the ``make`` step wrapper counted
-it in the ``make liberty`` run that wrote the committed files.
+it in the ``.ci/run`` on two cores that landed with this page.
 
 .. list-table::
    :header-rows: 1
@@ -262,18 +262,19 @@ it in the ``make liberty`` run that wrote the committed files.
      - ``usg_ckpair_1``
      - Step, CPU
    * - tt
-     - 356 s
-     - 21 s
-     - 13 s
-     - 406 s
+     - 327 s
+     - 17 s
+     - 9 s
+     - 366 s
    * - ss
-     - 283 s
-     - 18 s
+     - 294 s
+     - 19 s
      - 10 s
-     - 324 s
+     - 335 s
 
 The cell columns are the ngspice CPU time of each cell's runs, which the
 characteriser prints at the end of each corner. The step column adds the
 characteriser's own Tcl. Setup and hold take about 70% of the flip-flop's time.
-On a machine with 2 cores the characteriser runs one worker, so the step's
-wall time is close to its CPU time.
+``make`` characterises both corners at once. On a machine with 2 cores each
+corner runs one worker, so the step's wall time is close to the CPU time of
+the slower corner.

@@ -53,9 +53,9 @@ Values
      - Ties of both wells in the middle
    * - End cell
      - 3 sites, 1.44 um, with ties of both wells
-     - NW.c1 and TGO.a at the row end, LU.a and LU.b (7.2)
+     - NW.c1, NW.e1 and TGO.a at the row end, LU.a and LU.b (7.2)
    * - Tap pitch
-     - 48.00 um, 100 sites, staggered by half a pitch from row to row
+     - 47.52 um, 99 sites, staggered by half a pitch from row to row
      - LU.a and LU.b (7.2)
 
 Site and height
@@ -165,7 +165,7 @@ each well, for the reason that "Tap pitch" gives.
        ties
    * - Three sites, 1.44 um
      - Ties 0.30 um wide from 0.65 um to 0.95 um, the NWell tie 0.65 um
-       inside the row end for NW.c1, and 0.49 um from the inner side
+       inside the row end for NW.e1, and 0.49 um from the inner side
 
 Tap pitch
 ---------
@@ -177,9 +177,33 @@ diffusion to a tie of its own well.
 Rows come in flipped pairs that share a rail, so the NWell of one row runs
 on into the NWell of the next across their VDD rail, and the substrate is
 one region under every row. The routed block places the taps of each row at
-a pitch P and staggers those of the next row by P/2, which OpenROAD's
-tapcell does with a distance of P/2. A diffusion that lies far from the taps
-of its own row then lies under or over a tap of the next row.
+a pitch P and staggers those of the next row by P/2. OpenROAD's tapcell does
+this with a distance of 24 um, which it turns into the positions below, as
+the block's DEF gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Rows
+     - First tap from the row start
+     - Pitch
+     - Room between two taps
+   * - Inner rows of even index
+     - 23.52 um
+     - 47.52 um, 99 sites
+     - 46.08 um, 96 sites
+   * - Inner rows of odd index
+     - 47.52 um
+     - 47.52 um, 99 sites
+     - 46.08 um, 96 sites
+   * - Bottom and top rows
+     - 23.04 um
+     - 23.04 um, 48 sites
+     - 21.60 um, 45 sites
+
+A diffusion that lies far from the taps of its own row then lies under or
+over a tap of the next row.
 
 .. list-table::
    :header-rows: 1
@@ -190,35 +214,45 @@ of its own row then lies under or over a tap of the next row.
    * - Tie of the own row
      - x along the row, at most P/2
    * - Tie of the next row
-     - P/2 - x along the row, and at most 13 um across it, from the NMOS
-       diffusion of an outer row to the substrate tie of the row above
+     - P/2 - x along the row, and at most 13.17 um across it, from the
+       NMOS diffusion of the clock pair at 0.55 um in an outer row to the
+       substrate tie of the row above
    * - Farthest diffusion
-     - The lesser of x and the root of (P/2 - x)\ :sup:`2` + 13\ :sup:`2`,
-       at most (P\ :sup:`2`/4 + 169) / P. For P = 48 um that is 15.5 um.
-   * - Pitch chosen
-     - 100 sites, 48.00 um
-   * - Room between two taps
-     - 48.00 - 1.44 = 46.56 um, 97 sites
+     - The lesser of x and the root of (P/2 - x)\ :sup:`2` + 13.17\ :sup:`2`,
+       at most (P\ :sup:`2`/4 + 173.4) / P. For P = 47.52 um that is 15.5 um.
 
-The pattern breaks at the row ends. tapcell puts the first tap of a row P/2
-or P from the end cell, so the start of a row has no tap of its own within
-P/2 and none of the next row within P. The end cell therefore carries a tie
-of each well, which acts as a tap at every row end. Its ties lie 0.65 um
-inside the row end, and a diffusion between them and the first tap is
-within half that gap, or under a tap of the next row. With end cells of two
-sites and no ties, the kit's deck found LU.a broken at the start of three
-rows of the routed block, about 21 um from the first tap.
+The pattern breaks at the row ends, where tapcell leaves up to a pitch
+between the row end and the nearest tap of the row. The end cell therefore
+carries a tie of each well, which acts as a tap at every row end. Its ties
+lie 0.65 um inside the row end. Between them and the first tap of an inner
+row of even index, a diffusion is within half the gap, under 12 um. In an
+inner row of odd index the gap is a whole pitch, and a diffusion in its
+middle lies under the first tap of the next row, by the arithmetic above.
+The far end of a row works the same way. With end cells of two sites and no
+ties, the kit's deck found LU.a broken at the start of three rows of the
+routed block, about 21 um from the first tap.
+
+The bottom and top rows have one neighbour only, so tapcell halves their
+pitch. Their room of 21.60 um holds no flip-flop, and a block of one or two
+rows holds none either.
 
 The tap cell is three sites wide with its ties 0.30 um wide in the middle,
 from 0.57 um to 0.87 um. It relies on its neighbours to continue the NWell,
 as every cell of a row does.
 
-The widest cell must fit in the 46.56 um between two taps of a row. The
-hardened flip-flop is 44.64 um wide. It carries substrate tie columns beside
-its DICE nodes and below its output stage, and NWell tie columns over its
-slave write, so every diffusion inside it lies within 20 um of a tie of its
-own even between the taps of one row. ``signoff`` checks each cell between a
-tap on either side, and there the NWell ties inside the flip-flop hold LU.a.
+The widest cell must fit in the 46.08 um between two taps of an inner row.
+The hardened flip-flop is 44.64 um wide. It carries substrate tie columns
+beside its DICE nodes and below its output stage, and NWell tie columns over
+its slave write. Its first NWell tie starts 21.665 um from its left side,
+so the PMOS diffusion at its left side, 0.105 um inside, lies 21.56 um from
+it. That diffusion needs a tie outside the cell within 19.9 um of the left
+side, or of the right side when the cell is flipped. A tap, an end cell or
+the staggered tap of the next row gives it in the routed block. A macro
+tiled in columns has no stagger, and must put a tap or an end cell on that
+side of each flip-flop (see "Design review", section "Review of the end cell
+ties"). ``signoff`` checks each cell between a tap on either side, and there
+the flip-flop holds LU.a.
+
 A cell with holes in its pSD hint is drawn twice by ``magic/build.tcl``, the
 second time with the hint set before any paint, because Magic 8.3.629 writes
 no part of a hint of several rectangles that it receives after some of the

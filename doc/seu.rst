@@ -5,8 +5,9 @@ The strike study strikes one bit of the register, one net at a time, with
 the current pulse of a heavy ion, and counts the strikes that the bit does
 not survive. A bit is the extracted ``usg_dicedff_1``, its ``usg_vote3_1``
 and the ``usg_ckpair_1`` that clocks it, as ``signoff extract`` writes them.
-Each clock line also carries 125 fF for the seven other flip-flops of the
-register, and the voted output Y carries 15 fF for the pin it drives. The
+Each clock line also carries 160 fF for the seven other flip-flops of the
+register, 22.8 fF each by the charge that the extracted cell draws on CKA
+over a swing at tt, and the voted output Y carries 15 fF for the pin it drives. The
 four data pins of the bit are driven apart, each by its own source, and so
 are the two clock inputs CK0 and CK1.
 
@@ -32,35 +33,44 @@ Cases
 
 Each case starts from ``.ic`` on the latch nodes and runs until 3.4 ns after
 CK crosses VDD/2 at the clock pair's inputs. A mid-phase strike starts 0.1 ns
-into the run, 2.1 ns before the edge. A strike across the edge starts 0.1 ns
-into the run, 0.5, 0.3 or 0.1 ns before the edge. Every case runs with each
-stored bit.
+into the run, 2.1 ns before the edge. A strike before the edge starts 0.1 ns
+into the run, 0.5, 0.3 or 0.1 ns before the edge. A strike after the edge
+starts 0.1 or 0.3 ns after it, with the edge 0.3 ns into the run. Every case
+runs with each stored bit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 20 35 30
+   :widths: 12 28 30 30
 
    * - Edge
-     - Bench
-     - Start
+     - Data
      - Strike times
+     - Benches
    * - CK rises
+     - The data pins and both latches hold the bit. The master closes and
+       the slave opens onto the same bit
+     - Mid-phase, 0.5, 0.3 and 0.1 ns before, 0.1 and 0.3 ns after
      - ``strike``, ``qcrit``
-     - The data pins and both latches hold the bit. The master closes
-     - Mid-phase, 0.5, 0.3 and 0.1 ns before
    * - CK falls
+     - The data pins and both latches hold the bit. The slave closes and
+       the master opens onto the same bit
+     - Mid-phase, 0.5, 0.3 and 0.1 ns before, 0.1 and 0.3 ns after
      - ``strike``, ``qcrit``
-     - The data pins and both latches hold the bit. The slave closes
-     - Mid-phase, 0.5, 0.3 and 0.1 ns before
    * - CK rises
-     - ``false_write``, ``qcrit``
+     - The data pins and the master hold the other bit, which enters the
+       slave at the edge, as in a shifting register
+     - 0.5, 0.3 and 0.1 ns before, 0.1 and 0.3 ns after
+     - ``strike``, ``qcrit``
+   * - CK rises
      - The data pins and the master hold the other bit against the closed
        slave
      - Mid-phase
-   * - CK falls
      - ``false_write``, ``qcrit``
-     - The data pins hold the other bit against the closed master
-     - Mid-phase, 0.5, 0.3 and 0.1 ns before
+   * - CK falls
+     - The data pins hold the other bit against the closed master, which
+       opens onto it at the edge
+     - Mid-phase, 0.5, 0.3 and 0.1 ns before, 0.1 and 0.3 ns after
+     - ``false_write``, ``qcrit``
 
 The ``false_write`` cases find a strike that falsely opens a closed latch,
 which a latch reopened onto its own value would hide. They have a bench and
@@ -72,9 +82,11 @@ Next bit
 
 The four outputs of the bit drive the data pins of a second extracted
 ``usg_dicedff_1``, the next bit, on the same clock lines, in the cases that
-can move them before the next bit closes. These are the strikes across the
-rising edge on the slave nodes, the slave write lines and stacks, the
-C-elements, the outputs and the clock lines. The next bit's master follows
+can move them before the next bit closes. These are the strikes before the
+rising edge on the slave nodes, every net on the slave's write paths, the
+C-elements, the outputs, the clock lines and their local complements. The
+bench reads these nets from the flip-flop's netlist, with the procedures of
+the isolation check. The next bit's master follows
 the outputs and closes at the edge, and its slave, which holds the other
 bit, then takes the bit. The next bit is judged by the same rules as the
 first, and its clock lines carry one flip-flop less of load. A strike on a
@@ -107,28 +119,40 @@ Critical charge
 
 The ``qcrit`` bench finds the least charge that fails each node ahead of
 the voter, over the cases of ``strike`` and ``false_write`` together. The
-cases of one node share one search.
+cases of one node share one search on a fixed grid of charges. The grid runs
+from 10 fC to the reference charge of 1.04 pC and on to 10 pC, each part in
+128 steps on a log scale, which is the resolution of 7 bisection steps and
+under 2% on a decade.
 
-1. Every case runs at the reference charge, 1.04 pC.
-2. If none fails, every case runs at 10 pC. A node whose cases all survive
-   10 pC is reported as above 10 pC.
-3. The interval in which the node turns from pass to fail, 1.04 to 10 pC,
-   or 10 fC to 1.04 pC when a case fails at the reference, is bisected on a
-   log scale in 7 steps. That is under 2% on a decade.
+1. The cases run at 10 pC until one fails. A node whose cases all survive
+   10 pC is reported as above 10 pC after one run each.
+2. The failing case is bisected alone on the grid. It runs at the reference
+   first, and then at the middle point of its interval until the interval
+   is one step wide.
+3. Each other case runs once at the lower end of that interval. A case that
+   fails there has a lower critical charge, and it is bisected in the same
+   way below that point.
+4. The search ends when every case has survived the lower end of the last
+   interval.
 
-A case that survives a charge at which another case of the node fails is
-dropped from the later trials, which are all at lower charges. A bisection
-trial tries first the case that has failed at the least charge and stops at
-the first case that fails. The cases it did not reach stay in the search,
-and a trial that no case fails runs them all. The node's critical charge is
-the lower end of the last interval, so the figure never overstates it. The
-node table names, for the case that failed at the upper end, the rule it
-broke, its phase and data, and the peak of the struck net. The least value
-over the nodes is ``qcrit.min_fC``.
+The search takes the cases in a fixed shuffled order. In the order of the
+case table, critical charges that fall from case to case would each start a
+new bisection. A case that has survived a charge is never run again at or
+below it, because a larger strike only makes a failure more likely. The node's
+critical charge is the lower end of the last interval, so the figure never
+overstates it. The node table names, for the case that failed at the upper
+end, the rule it broke, its phase and data, and the peak of the struck net.
+The least value over the nodes is ``qcrit.min_fC``.
 
-The strike that reaches the node must be seen at the first trial of each
-case, at the reference charge, as a swing of 0.5 V or more. Later trials at
-lower charges may move the node less, and the check does not apply to them
+The search gives the same interval as a bisection that runs every case at
+every trial, as long as each case fails at every charge above its own
+critical charge. The ``strike`` and ``false_write`` benches run every case
+at the reference charge on their own, so a case that would fail there
+still fails a bench even where ``qcrit`` skips it.
+
+The strike must reach the node. The largest swing of the struck net over
+the first run of each case must be 0.5 V or more. Later runs at lower
+charges may move the node less, and the check does not apply to them
 (DR13).
 
 Running the benches
@@ -160,20 +184,32 @@ each state that holds that point as nodesets. The operating point under
 ``.ic`` alone needs gmin stepping, about 140 iterations, where the nodesets
 let it converge in about ten. Each deck carries an idle strike source on
 every struck net. The bench then starts a worker for each four cores of the
-machine, at least one, each with one ngspice process on one thread in a
-folder of its own. ``signoff run`` starts the three benches at both corners
-at once, and on this machine a run took about twice the CPU time with a
-process on every core than with one on every fourth (see "Results"). You can
-set the count with ``--workers N``.
+machine, at least two, each with one ngspice process on one thread in a
+folder of its own. ``signoff run`` starts as many benches and corners at
+once as the machine has cores, but it runs a planted fault's bench one
+corner at a time, and two workers keep both cores of a small machine busy
+then. You can set the count with ``--workers N``.
 A worker loads the decks that its cases need, and runs each case by
 altering the clock sources and one strike source, so that ngspice never
-parses the netlists again. The jobs are one for each net, direction and
+parses the netlists again. It drops the vectors of each run once it has
+written them. ngspice keeps every plot of a session otherwise, and a worker
+of the ``strike`` bench grew to 3.5 GB and ran its last jobs about four
+times slower than its first. The jobs are one for each net, direction and
 stored bit, or one for each node in ``qcrit``, and the heaviest start first.
 
 Each bench counts its ngspice runs and the CPU seconds of its ngspice
 processes, prints them, and writes them in the title of its table of every
-case, ``build/seu/BENCH_CORNER.txt``. The ``qcrit`` bench also writes the
-node table ``build/seu/qcrit_CORNER_nodes.txt``.
+case, ``build/seu/BENCH_CORNER.txt``. In the ``qcrit`` table a case that
+passed shows the highest charge at which it ran and survived, which is often
+the only charge at which it ran. The ``qcrit`` bench also writes the node
+table ``build/seu/qcrit_CORNER_nodes.txt``.
+
+Once a job of ``strike`` or ``false_write`` has a failing case, no further
+job starts. The jobs already running finish, and the bench prints the
+failing cases of the jobs that ran and says that it stopped. Its table then
+holds those jobs only. A planted fault would otherwise run every case at
+both corners to show one failure. Add ``--all`` to run every job whatever
+fails, when you want the whole list of failing cases of a design.
 
 A run ends with an error when a listed net is not in the harness, when a
 netlist lacks a port or a cell, when a port of a cell reaches no device,
@@ -188,9 +224,9 @@ once.
 Results
 -------
 
-The figures and tables below come from the ``signoff run`` that ``make``
-started before this page was last updated. ``make update-views`` copies them
-in through ``seu/report.tcl``. The tables give, for every struck net and
+The figures and tables below come from the ``signoff run`` of the
+``.ci/run`` on two cores that landed with this page. ``make update-views``
+copies them in through ``seu/report.tcl``. The tables give, for every struck net and
 direction, the cases, the failing cases and the peak voltage furthest past
 the rail, the critical charge of every node at both corners, and the runs
 and CPU time of each bench.
@@ -201,20 +237,27 @@ Planted faults
 --------------
 
 Two patches under ``tests/faults/`` plant a deliberate bug in a copy of the
-project, and ``signoff``'s faults check must see each fail the row
-``spec:strike_upsets``.
+project, and ``signoff``'s faults check must see each fail its row. The
+joined lines are planted twice, once for the strike bench and once for the
+isolation check.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 75
+   :widths: 28 44 28
 
    * - Fault
      - Bug
+     - Row that must fail
    * - ``short_dice_inputs``
      - Joins the input lines of X0 and X2, in the schematic and the layout
+     - ``spec:strike_upsets``
+   * - ``short_dice_inputs_isolation``
+     - The same patch
+     - ``spec:input_isolation``
    * - ``cut_voter_input``
      - Cuts pin C of the voter from its gates and ties them to VSS, leaving
        QC as a net
+     - ``spec:strike_upsets``
 
 Known limits
 ------------
@@ -228,4 +271,7 @@ apart. Two same-state nodes that are wrong together for a few picoseconds
 between two time points are not seen, so a case whose charge lies close to
 its critical charge can pass or fail with the time points of the run. The
 critical charges carry this uncertainty, which the margin above the
-reference must cover.
+reference must cover. In a trial on six nodes at tt with the largest time
+step raised to 400 ps, the least charge of ``xflop.x3`` rose from 1799.3 to
+2000.7 fC and that of ``xflop.y2`` from 6898.1 to 7403.7 fC, so the benches
+keep the 100 ps step.

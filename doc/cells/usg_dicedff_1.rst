@@ -55,35 +55,40 @@ Circuit
    * - Part
      - Devices
    * - Input lines
-     - Two inverters make the complement of DA for the line of X0 and of DC
-       for the line of X2. Each master node has a stack of three NMOS
-       devices of 1 um, a driver gated by its own inverter or straight by
-       DB or DD, then CKA, then CKB.
+     - Two inverters of NMOS 1 um and PMOS 2 um make the complement of DA
+       for the line of X0 and of DC for the line of X2. Each master node
+       has a stack of three NMOS devices of 1 um, a driver gated by its own
+       inverter or straight by DB or DD, then CKA, then CKB.
    * - Master latch
-     - DICE nodes X0 to X3 of 0.5 um devices. Xi rises through X(i-1) and
-       falls through X(i+1).
+     - DICE nodes X0 to X3 with NMOS devices of 1 um and PMOS devices of
+       0.75 um. Xi rises through X(i-1) and falls through X(i+1).
+   * - Clock complements
+     - One inverter on each clock line, of NMOS 1 um and PMOS 2 um, makes
+       ``cka_complement`` from CKA and ``ckb_complement`` from CKB.
    * - Slave write
-     - Each slave node has a stack of three PMOS devices of 2 um, a driver
-       gated by one master node, then CKA, then CKB. Y0 reads X3, Y1 reads X0,
-       Y2 reads X1 and Y3 reads X2.
+     - Each slave node has a clocked inverter that reads one master node.
+       Its pull-up is a stack of three PMOS devices of 2 um, the driver,
+       then CKA, then CKB. Its pull-down is a stack of three NMOS devices
+       of 1.25 um, the driver, then ``cka_complement``, then
+       ``ckb_complement``. Y0 reads X3, Y1 reads X0, Y2 reads X1 and Y3
+       reads X2.
    * - Slave latch
-     - DICE nodes Y0 to Y3 with NMOS devices of 0.3/0.9 um and PMOS devices
-       of 1/0.45 um. The ring runs the other way round, Yi rising through
-       Y(i+1).
+     - DICE nodes Y0 to Y3 with NMOS and PMOS devices of 0.75 um. The ring
+       runs the other way round, Yi rising through Y(i+1).
    * - Outputs
-     - Four C-elements, each on Y1 and Y3, of NMOS 0.75 um and PMOS 1.5 um.
+     - Four C-elements, each on Y1 and Y3, of NMOS 1.75 um and PMOS 2 um.
 
 X0, X2, Y0 and Y2 hold the data and X1, X3, Y1 and Y3 its complement. The
-cell has 60 transistors, all 0.45 um long but the slave latch's NMOS.
+cell has 76 transistors, all 0.45 um long.
 
-The master is written only by pulling nodes down and the slave only by
-pulling them up. Pulling the same-state pair of a DICE latch to one rail is
-enough to flip it, and each write stack then fights only the weak device of
-the latch, which is why the slave latch has long, narrow NMOS devices. Its
-PMOS devices are wider, because a strike of 1.04 pC drives a node far past
-the rails, and the gates it drives couple that swing into the same-state
-pair. With PMOS devices of 0.5/0.9 um the strike bench found Y0 and Y2 pulled
-below VDD/2 together by a strike on Y3.
+The master is written only by pulling nodes down. Pulling the same-state pair
+of a DICE latch to one rail is enough to flip it, and each write stack then
+fights only the PMOS device of the latch. The slave is written both ways,
+each node by its own clocked inverter, so its write never fights a weak
+device and a master node that a strike has disturbed delays the new bit only
+for the length of the disturbance. The slave latch only holds, and its
+devices of 0.75 um are the narrowest that kept a node struck just after the
+slave closes. With 0.3 um NMOS devices such strikes failed at 1.04 pC.
 
 The slave latch runs the opposite way to the master so that a strike on one
 master node, which also disturbs one of its neighbours, reaches the slave as
@@ -99,27 +104,36 @@ Isolation rules
    * - Rule
      - How the cell meets it
    * - I1
-     - Every stack ends on one DICE node and shares no net but VDD or VSS
-       with another stack.
+     - Every write stack ends on one DICE node and shares no net but VDD or
+       VSS with another stack.
    * - I2
-     - The four master lines are the nets between each driver and its CKA
-       device. Each has its own NMOS driver, fed from its own data pin
-       through its own inverter for X0 and X2.
+     - The four master lines ``line_x0`` to ``line_x3`` are the nets between
+       each driver and its CKA device. Each has its own NMOS driver, fed from
+       its own data pin, through its own inverter for X0 and X2.
    * - I3
-     - Each slave line is driven by its own PMOS driver, and the four drivers
-       read four different master nodes.
+     - Each slave node has its own pull-up line ``line_up_y0`` to
+       ``line_up_y3`` and pull-down line ``line_down_y0`` to
+       ``line_down_y3``, and the four clocked inverters read four different
+       master nodes.
    * - I4
      - QA, QB, QC and QD come from four separate C-elements.
    * - I5
-     - Every transfer device gated by CKA is in series with one gated by CKB.
-       The cell has no local clock inverter.
+     - Every transfer path into a DICE node holds a device of the CKA line,
+       gated by CKA or ``cka_complement``, in series with one of the CKB
+       line.
    * - S1
      - The pairs of the rule are drawn apart as the table below gives.
 
-The distances of rule S1 follow from the positions that the layout generator
-computes, from diffusion edge to diffusion edge, over every diffusion of
-each net. The line nets are the master lines ``line_x0`` to ``line_x3`` and
-the slave write lines ``line_y0`` to ``line_y3``.
+The isolation check of the sign-off configuration, ``seu/isolation.tcl``,
+follows every transfer path from each DICE node of the extracted netlist. It
+found no breach of rules I1 to I5 in the ``signoff run`` that landed with
+this page.
+
+The spacing measure, ``seu/spacing.tcl``, selects each net of the rule in
+Magic from its label and measures from diffusion edge to diffusion edge.
+Its table of every pair names, beside the nodes, every net on the write
+paths of two same-state nodes, such as the lines and the pass nodes between
+the clock devices. The table below gives the least distance of each kind.
 
 .. list-table::
    :header-rows: 1
@@ -128,18 +142,15 @@ the slave write lines ``line_y0`` to ``line_y3``.
    * - Pair
      - Least distance
      - Where
-   * - Same-state nodes of the master, X0 and X2, X1 and X3
+   * - Same-state nodes, X0 and X2, X1 and X3, Y0 and Y2, Y1 and Y3
      - 2.34 um
-     - Across the master's tie column
-   * - Same-state nodes of the slave, Y0 and Y2, Y1 and Y3
-     - 3.24 um
-     - Across the slave's tie column
-   * - Same-state master lines, and same-state slave write lines
-     - 6.19 um
+     - Across the tie column of each latch
+   * - Nets on the write paths of two same-state nodes
+     - 5.36 um
      - One stack pair apart
-   * - Outputs of the two line inverters
-     - 6.23 um
-     - One stack pair apart
+   * - ``cka_complement`` and ``ckb_complement``
+     - 5.97 um
+     - One pull-down pair apart
    * - Output drains in one block, QA and QB, QC and QD
      - 2.68 um
      - The two ends of a block
@@ -147,39 +158,46 @@ the slave write lines ``line_y0`` to ``line_y3``.
      - 2.00 um
      - QB and QC, across a tie column
 
+The least of these, 2.00 um, is the figure ``spacing.same_state_min_um`` of
+the ``signoff run`` that landed with this page, and the limit is 2.0 um. The
+clock pair's drains of CKA and CKB lie 2.24 um apart.
+
 A strike on Y1 or Y3 leaves the other input of every C-element at the right
 value, so the outputs float for the length of the disturbance and hold their
-level, and no single strike can move two of the outputs. The strike bench
-has yet to be run on the four-output cell, so no extracted simulation shows
-this yet.
+level, and no single strike can move two of the outputs. The ``strike``
+bench fails no case on the slave nodes, the C-elements or the outputs at tt
+or ss.
 
 Layout
 ------
 
-The cell is 70 sites wide, 33.60 x 7.56 um, an area of 254.02 um2, as the
+The cell is 93 sites wide, 44.64 x 7.56 um, an area of 337.48 um2, as the
 ``lvs`` check of ``signoff run signoff/shiftguard.toml`` reports it in
 ``usg_dicedff_1.area_um2``. It fits between two tap cells of the row (see
 "Row template", section "Tap pitch"). From left to right it holds the master
 latch, the inverter of the X0 line, the stacks of X0 and X1, the inverter of
-the X2 line, the stacks of X2 and X3, the slave latch and the two output
-blocks. The inverter of the X2 line stands between the two stack pairs, so
-that the two inverters' outputs lie one stack pair apart.
+the X2 line, the stacks of X2 and X3, the slave's pull-down stacks with the
+two clock complement inverters, the slave latch and the two output blocks.
+Each master stack shares its gate columns with the PMOS pull-up stack of the
+slave node that reads the same master node. The inverter of the X2 line
+stands between the two stack pairs, and the inverter of CKB between the two
+pull-down pairs.
 
 Substrate tie columns stand between the node groups of each latch and
-between the two output blocks. The NWell ties come from the row's tap cells,
-which keep every PMOS diffusion of the cell within 20 um of a tie. A pSD hole
-over an NWell tie inside this cell needs a mask hint of several rectangles,
-which Magic 8.3.629 writes incompletely here.
+between the two output blocks. NWell tie columns stand over the VSS columns
+of the pull-down pairs, in the PMOS band that those stacks leave free, with a
+hole in pSD over each. Magic 8.3.629 drops a pSD hint of several rectangles
+that is set after paint, so the generator draws the cell twice and sets the
+hint first on the second pass.
 
-X0 to X3, Y0 to Y3, the eight line nets and the inverter outputs
-``invert_x0`` and ``invert_x2`` are labelled on Metal1. Each line node has a
-contact column for its label. Metal2 carries the nets between the blocks
-inside the cell, so only part of the cell is open to the router on Metal2.
+X0 to X3, Y0 to Y3, the write lines, the pass nodes and the inverter outputs
+are labelled on Metal1 or, where a node has no contact, on its diffusion.
+Metal2 carries the nets between the blocks inside the cell, so only part of
+the cell is open to the router on Metal2. The master tracks are ordered X0,
+X2, X1, X3, so that each node lies beside its same-state partner and a
+struck node's swing couples by wire into one node of the other pair at most.
 DA to DD, CKA and CKB are reached on the Metal1 track at 0.63 um, and QA to
-QD on the track at 4.83 um. The NMOS devices of the two inverters start
-0.25 um higher than those of the stacks, and the line contacts of the NMOS
-stacks start at 1.10 um, so that pins DA to DD can run under them on the
-lower track.
+QD on the track at 4.83 um.
 
 Capture
 -------
@@ -200,33 +218,58 @@ after that edge. The bench writes a table of each write in the run's
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20 20
+   :widths: 40 20 20 20
 
    * - Figure
      - tt
      - ss
      - tt, 30 mismatch samples
-     - ss, 30 mismatch samples
    * - Failed writes
      - 0
      - 0
      - 0 in every sample
-     - 0 in every sample
    * - CK to QA, rising output
-     - 1861 ps
-     - 2870 ps
-     - 1825 to 1891 ps
-     - 2809 to 2922 ps
+     - 882 ps
+     - 1323 ps
+     - 877 to 890 ps
    * - CK to QA, falling output
+     - 825 ps
+     - 1274 ps
+     - 819 to 835 ps
+
+The figures come from the ``capture`` bench in the ``signoff run`` of the
+``.ci/run`` that landed with this page. It runs each corner without
+mismatch, and tt also with its 30 mismatch samples. The falling output is
+the slower of the two writes of 0 in each run.
+
+The two edges are close, because the slave is written both ways by its
+clocked inverters. The table sets the figures beside those of the first
+build, whose slave was written by pulling up alone against long, weak NMOS
+devices, from the same bench in the ``signoff run`` that landed with that
+build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Build
+     - Rising, tt
+     - Falling, tt
+     - Rising, ss
+     - Falling, ss
+   * - First build
+     - 1861 ps
      - 1050 ps
+     - 2870 ps
      - 1649 ps
-     -
-     -
+   * - Clocked-inverter slave
+     - 882 ps
+     - 825 ps
+     - 1323 ps
+     - 1274 ps
 
-The figures come from ``signoff sim signoff/shiftguard.toml capture --corner
-tt`` and ``--corner ss``, each of which runs the corner without mismatch and
-with its 30 mismatch samples. The mismatch columns give the range of the
-slower write of each sample.
-
-The rising output is the slower one because Y1 and Y3 fall through the long,
-weak NMOS devices of the slave latch before the C-elements switch.
+The target of the fast slave write was 650 ps on both edges at tt with the
+next bit's load, 1.5 times the 0.433 ns of ``sg13g2_hv_dfrbpq_1`` in the IHP
+open PDK's thick-oxide library proposal, and the cell does not reach it. The
+clock pair, the local clock complements and the three-device stacks of the
+clocked inverters lie in series on the path.

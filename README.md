@@ -46,17 +46,16 @@ release is cut while that list holds a row.
 | Cell | Function | Pins | Sites | Area |
 |---|---|---|---|---|
 | `usg_tap_1` | NWell tie to VDD, substrate tie to VSS | VDD, VSS | 3 | 10.89 um2 |
-| `usg_endcap_1` | Row end, closes NWell and ThickGateOx | VDD, VSS | 2 | 7.26 um2 |
+| `usg_endcap_1` | Row end, closes NWell and ThickGateOx and ties both wells | VDD, VSS | 3 | 10.89 um2 |
 | `usg_fill_1`, `_2`, `_4` | Fillers that carry the rails, wells and implants across a gap | VDD, VSS | 1, 2, 4 | 3.63, 7.26, 14.52 um2 |
 | `usg_vote3_1` | Majority voter, Y = AB + BC + CA | A, B, C, Y, VDD, VSS | 12 | 43.55 um2 |
 | `usg_ckpair_1` | Two independent clock inverters, CKA = !CK0 and CKB = !CK1 | CK0, CK1, CKA, CKB, VDD, VSS | 17 | 61.69 um2 |
-| `usg_dicedff_1` | Hardened DICE flip-flop, captures on the falling edge of CKA and CKB | DA, DB, DC, DD, CKA, CKB, QA, QB, QC, QD, VDD, VSS | 70 | 254.02 um2 |
+| `usg_dicedff_1` | Hardened DICE flip-flop, captures on the falling edge of CKA and CKB | DA, DB, DC, DD, CKA, CKB, QA, QB, QC, QD, VDD, VSS | 93 | 337.48 um2 |
 
 Area is the cell box, width times 7.56 um. The areas in the table are the
-figures `CELL.area_um2` that the `lvs` check printed in the run
-`signoff run signoff/shiftguard.toml --only drc,abutment,lvs,pex,lef,original,routed,rebuilt,logic`
-that landed with this table, and the specification's area rows judge those
-figures.
+figures `CELL.area_um2` that the `lvs` check printed in the
+`signoff run signoff/shiftguard.toml` of the `.ci/run` that landed with this
+table, and the specification's area rows judge those figures.
 
 The voter's first stage is a static CMOS gate of ten devices that computes the
 inverted majority on the net `minority`, and an inverter drives Y. Its NMOS
@@ -69,12 +68,13 @@ both clock lines, and the register shifts by one bit even with the clock
 stopped. With two drivers, a strike on either moves one line only, and no
 write path of the flip-flop opens on one line alone.
 
-Each inverter has four NMOS fingers of 1.5 um and four PMOS fingers of
-2.5 um. They are sized for eight hardened flip-flops on each line,
-taken as 0.25 pF per line, of which about 25 fF is each flip-flop's clock
-input and the rest the spine wiring. The drain diffusions of the two
-inverters are drawn 2.24 um apart, so that one strike cannot reach both lines,
-and the outputs leave on separate Metal1 tracks, as do the two inputs.
+Each inverter has four NMOS fingers of 2.3 um and four PMOS fingers of
+2.5 um. The NMOS fingers drive the capturing edge, the fall of CKA and CKB,
+and fill the height of the NMOS band. The pair is sized for the eight
+hardened flip-flops of a byte on each line, each of which draws 22.8 fF on
+its clock input, and the spine wiring. The drain diffusions of the two
+inverters are drawn 2.24 um apart, so that one strike cannot reach both
+lines, and the outputs leave on separate Metal1 tracks, as do the two inputs.
 
 The strike study of the hardened bit, with its cases, rules and results, is in
 [doc/seu.rst](doc/seu.rst). The routed test block is described in
@@ -95,7 +95,7 @@ and the figures of its `capture` bench.
 | `lib/` | Liberty files at tt and ss, written by the characteriser and committed |
 | `verilog/` | Functional models, with `specify` delays written from the tt Liberty file |
 | `char/` | Liberty characteriser, `specify` writer and the comparison with the kit's flip-flop |
-| `seu/` | Capture, strike and critical-charge benches of the hardened bit, with their shared procedures |
+| `seu/` | Capture, strike and critical-charge benches of the hardened bit, the isolation check, the spacing measure and the report of their results |
 | `pnr/` | Netlist, OpenROAD script and picture script of the routed test block |
 | `signoff/` | Sign-off configuration, locked limits and the list of open items |
 | `tests/` | Tcl tests, with `cases/` for inputs written here, `fixtures/` for files taken from elsewhere and `faults/` for planted patches |
@@ -105,10 +105,20 @@ and the figures of its `capture` bench.
 ## Continuous integration
 
 `.ci/run` installs the Debian packages that the flow calls, runs `make test`,
-prints the open items and the wall time of each step, and fails when a test
-or `signoff run` fails. A clean clone took 43 minutes on 8 cores, almost all
-of it in the strike benches of `signoff run`. A machine with 2 cores needs
-more than an hour, mostly for the bisections of the `qcrit` bench.
+prints the open items and the wall and CPU time of each step, and fails when
+a test or `signoff run` fails. A clean clone with an empty HOME, held to two
+cores with `taskset -c 0,1`, took 73 minutes. That is past the 60 minutes
+that the plan allows on a machine of two cores, and the strike study alone
+takes about three times its budget of 30 CPU minutes ("Strike study",
+section "Results", gives the runs and CPU time of each bench).
+
+| Step | Wall | CPU |
+|---|---|---|
+| Tests | 99 s | 99 s |
+| Liberty at tt and ss, side by side | 366 s | 701 s |
+| Routed block | 25 s | 42 s |
+| `signoff run`, with the strike study and the planted faults | 3883 s | 7735 s |
+| Whole run | 4382 s | 8587 s |
 
 The Tcl tests end with a line of passed and failed counts. A case that the
 design is known to fail stays in as a listed miss, printed with its reason
