@@ -407,4 +407,111 @@ test char.rising_capture_delay {
     expr {abs($mine - $theirs) <= max(0.03 * $theirs, 2e-12)}
 } 1
 
+# Clock pair at the table point of 1.1 ns and 71 fF at tt, the fall delays
+# of CKA and CKB read from the Liberty file and re-simulated at a 1 ps step
+source [file join $root char specify.tcl]
+set fine_slew 1.1
+set fine_load 0.071
+
+# Liberty tolerance of 5% or 2 ps
+proc within_tolerance {value reference} {
+    expr {abs($value - $reference) <= max(0.05 * abs($reference), 2e-12)}
+}
+
+# Find one named group among a group's children
+proc named_child {group kind name} {
+    foreach child [specify::children $group $kind] {
+        if {[lindex [dict get $child names] 0] eq $name} {
+            return $child
+        }
+    }
+    error "no $kind $name"
+}
+
+# Read one delay entry of a Liberty file, in seconds
+proc liberty_delay {path cell output related table slew load} {
+    set library [specify::read_liberty $path]
+    set templates [specify::templates $library]
+    set group [named_child $library cell $cell]
+    set pin {}
+    foreach candidate [specify::pins $group] {
+        if {[lindex [dict get $candidate names] 0] eq $output} {
+            set pin $candidate
+        }
+    }
+    if {$pin eq ""} {
+        error "cell $cell has no pin $output"
+    }
+    foreach timing [specify::children $pin timing] {
+        set attributes [dict get $timing attributes]
+        if {[dict exists $attributes related_pin] && [dict get $attributes related_pin] eq $related} {
+            set first [specify::place [specify::axis $timing $table 1 $templates] $slew "$table of $output"]
+            set second [specify::place [specify::axis $timing $table 2 $templates] $load "$table of $output"]
+            return [expr {[specify::entry $timing $table $first $second] * 1e-9}]
+        }
+    }
+    error "pin $output has no timing related to $related"
+}
+
+# Re-simulate one rising input, the other held low, with a largest step of 1 ps
+proc fine_fall_delay {input output} {
+    set folder [file join $::work fine_$input]
+    file mkdir $folder
+    set ramp [expr {$::fine_slew * 1e-9 / 0.6}]
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOShv.lib]
+    set connections [dict create CK0 low CK1 low CKA line_a CKB line_b VDD supply VSS 0]
+    dict set connections $input clock
+    set deck [join [list \
+        "* Clock pair, $input rising" \
+        ".lib $models mos_tt" \
+        ".temp 25" \
+        ".include \"$::netlist\"" \
+        "vsupply supply 0 3.3" \
+        "vlow low 0 0" \
+        "vclock clock 0 pwl(0 0 0.1n 0 [expr {0.1e-9 + $ramp}] 3.3)" \
+        [bench::instance xpair usg_ckpair_1 $::order $connections] \
+        "cline line_a 0 [expr {$::fine_load * 1e-12}]" \
+        "cother line_b 0 [expr {$::fine_load * 1e-12}]" \
+        ".meas tran delay trig v(clock) val=1.65 rise=1 targ v([dict get $connections $output]) val=1.65 fall=1" \
+        ".tran 0.1p 4n 0 1p" \
+        ".end"] \n]
+    set channel [open [file join $folder fine.sp] w]
+    puts $channel $deck
+    close $channel
+    puts "  characterise: re-simulating $input to $output at a 1 ps step"
+    set output [bench::run_ngspice $folder fine.sp fine.log]
+    dict get [bench::parse_measures $output delay] delay
+}
+
+# Compare one fall delay with its Liberty entry
+proc fall_entry_holds {input output} {
+    set liberty [liberty_delay [file join $::root lib usg_tt.lib] usg_ckpair_1 $output $input cell_fall $::fine_slew $::fine_load]
+    set fine [fine_fall_delay $input $output]
+    puts "  characterise: $input to $output fall [format %.2f [expr {$fine * 1e12}]] ps against [format %.2f [expr {$liberty * 1e12}]] ps in Liberty"
+    within_tolerance $fine $liberty
+}
+
+# Tolerance just inside and past 5% and 2 ps, each way
+test char.tolerance_share_inside {within_tolerance 104.9e-12 100e-12} 1
+test char.tolerance_share_past {within_tolerance 94.9e-12 100e-12} 0
+test char.tolerance_floor_inside {within_tolerance -15.5e-12 -13.55e-12} 1
+test char.tolerance_floor_past {within_tolerance -11.5e-12 -13.55e-12} 0
+
+# Entry of a missing point, a missing file and a garbled table
+test_error char.liberty_delay_missing_point {
+    liberty_delay [file join $root lib usg_tt.lib] usg_ckpair_1 CKA CK0 cell_fall 1.2 $fine_load
+} {cell_fall of CKA has no point at 1.2}
+test_error char.liberty_delay_missing_file {
+    liberty_delay [file join $cases no_such.lib] usg_ckpair_1 CKA CK0 cell_fall $fine_slew $fine_load
+} {Liberty file * does not exist}
+test_error char.liberty_delay_garbled {
+    liberty_delay [file join $cases garbled_delay.lib] usg_ckpair_1 CKA CK0 cell_fall $fine_slew $fine_load
+} {cell_fall has no entry at index *}
+
+# Both fall delays near zero, within the Liberty tolerance
+test_miss char.clock_pair_fall_a_fine_step {fall_entry_holds CK0 CKA} 1 \
+    "the characteriser's 75 ps largest step puts the entry 2.4 ps off"
+test_miss char.clock_pair_fall_b_fine_step {fall_entry_holds CK1 CKB} 1 \
+    "the characteriser's 75 ps largest step puts the entry 2.4 ps off"
+
 file delete -force $work
