@@ -43,9 +43,20 @@ namespace eval char {
     variable deck_cases 10
     variable lead 0.1e-9
 
-    # Transient options. trtol=1 keeps delays within 0.3% of a run at a
-    # 1 ps step, at half the time of the ngspice default of 7.
+    # Transient options, with trtol=1 at half the time of the ngspice
+    # default of 7
     variable options "method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
+
+    # Largest time step, a sixtieth of the run, and for a logic cell no more
+    # than a tenth of the output slew that the sizing line gives at the load.
+    # A sixtieth alone is too coarse for a delay near zero, which the
+    # tolerance holds to 2 ps and not to a share. Against runs at a 1 ps
+    # step, every delay of the voter and the clock pair lies within 0.3 ps
+    # or 0.6%, whichever is larger, and every slew within 2.2%, at tt and ss.
+    # The flip-flops' clock to Q lies within 1.2% and their slews within
+    # 1.8% at tt.
+    variable run_steps 60
+    variable edge_steps 10
 
     # Block runs take the ngspice default chgtol and the KLU solver. On the
     # register macro at tt, chgtol took two fifths of the iterations of
@@ -500,7 +511,10 @@ proc char::transient_deck {corner cell order inputs outputs ics cases {nodesets 
             }
         }
         set stop [dict get $case stop]
-        set largest [expr {$stop / 60.0}]
+        set largest [expr {$stop / $::char::run_steps}]
+        if {[dict exists $case edge]} {
+            set largest [expr {min($largest, [dict get $case edge] / $::char::edge_steps)}]
+        }
         lappend lines "tran [number [expr {$largest / 20.0}]] [number $stop] 0 [number $largest]"
         lappend lines "wrdata case$index.txt [join $vectors]" "destroy all"
         set previous $case
@@ -909,6 +923,12 @@ proc char::settle_time {fit load} {
     expr {1e-9 + 2.0 * $delay + 4.0 * $slew}
 }
 
+# Output slew at a load, from the sizing runs
+proc char::edge_time {fit load} {
+    lassign $fit delay_base delay_slope slew_base slew_slope
+    expr {$slew_base + $slew_slope * $load}
+}
+
 # Delay and slew lines
 proc char::fit {first_load first second_load second} {
     set delay_slope [expr {([dict get $second delay] - [dict get $first delay]) / ($second_load - $first_load)}]
@@ -993,7 +1013,7 @@ proc char::logic_arcs {cell} {
 }
 
 # Logic cell case
-proc char::logic_case {cell netlist vdd key label side input direction slew loads stop} {
+proc char::logic_case {cell netlist vdd key label side input direction slew loads stop {edge ""}} {
     variable lead
     set after [expr {$direction eq "rise" ? 1 : 0}]
     set middle [expr {$lead + [ramp $slew] / 2.0}]
@@ -1025,9 +1045,13 @@ proc char::logic_case {cell netlist vdd key label side input direction slew load
     foreach output [dict get $cell outputs] {
         dict set load_list $output $loads
     }
-    dict create key $key label $label netlist $netlist ics {} sources $sources loads $load_list \
+    set case [dict create key $key label $label netlist $netlist ics {} sources $sources loads $load_list \
         stop [expr {$middle + [ramp $slew] / 2.0 + $stop}] \
-        measure [list char::measure_transient $vdd [dict get $cell inputs] $switching $quiet $middle]
+        measure [list char::measure_transient $vdd [dict get $cell inputs] $switching $quiet $middle]]
+    if {$edge ne ""} {
+        dict set case edge $edge
+    }
+    return $case
 }
 
 # Table point text
@@ -1072,7 +1096,7 @@ proc char::logic_cell {corner name cell netlist order} {
                             set label "$name $input to $output $direction at [point_text $slew $load], [side_text $side]"
                             set stop [settle_time $fit $load]
                             lappend cases [logic_case $cell $netlist $vdd [list $input $output $side $direction $slew $load] \
-                                $label $side $input $direction $slew $load $stop]
+                                $label $side $input $direction $slew $load $stop [edge_time $fit $load]]
                         }
                     }
                 }

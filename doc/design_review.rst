@@ -689,3 +689,17 @@ findings DR17 to DR25, which "Design review of the first plan", section
      - The CPU each bench prints and the step times of ``.ci/run``
      - Macro strike bench. Not built yet. ``plan:ci:two_cores`` stands in
        the pending list.
+
+Faults found after landing
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Fault
+     - Fix
+   * - Two clock pair fall delays near zero at tt re-simulated 2.4 ps off,
+       past the 2 ps tolerance
+     - A logic cell's largest time step is at most a tenth of its output
+       slew. The characteriser's tests re-simulate both entries.

@@ -52,6 +52,13 @@ Each ngspice run uses one thread, in a worker folder of its own under
 characteriser runs half as many workers as the machine has cores, and at
 least one, since ``make`` characterises both corners at once.
 
+A run's largest time step is a sixtieth of its length. A logic cell's run
+also takes no more than a tenth of the output slew that its sizing runs give
+at the table's load. The Liberty tolerance of 5% or 2 ps holds a delay near
+zero to the 2 ps, and a coarser step misses that. The tests re-simulate the
+clock pair's two fall delays at 1.1 ns and 71 fF at tt, which lie near zero,
+at a 1 ps step and hold them to that tolerance.
+
 A missing netlist, a cell of ``[library]`` that the characteriser does not
 know, a vector that ngspice did not write and an output that does not settle
 each stop the run with an error that names the cell, the arc and the table

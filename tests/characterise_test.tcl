@@ -310,6 +310,28 @@ set corner {name tt process tt vdd 3.3 temp 25 res typ cap typ}
 set netlist [file normalize [file join $root build extracted usg_ckpair_1.spice]]
 set order [bench::check_netlist $netlist usg_ckpair_1 {CK0 CK1 CKA CKB VDD VSS} {}]
 
+# Largest step of a clock pair case 6 ns long, in ps
+proc largest_step {edge} {
+    set cell [dict get $char::cells usg_ckpair_1]
+    set case [char::logic_case $cell stand_in.spice $::vdd point "usg_ckpair_1 step case" \
+        {CK1 0} CK0 rise $::slew 10e-15 5.233333e-9 $edge]
+    set deck [char::transient_deck $::corner usg_ckpair_1 $::order {CK0 CK1} {CKA CKB} {} [list $case]]
+    if {![regexp -line {^tran \S+ (\S+) 0 (\S+)$} $deck -> length largest]} {
+        error "the deck has no tran line"
+    }
+    format "%.4g %.4g" [expr {$length * 1e9}] [expr {$largest * 1e12}]
+}
+
+# A sixtieth of the run, or a tenth of the output slew where that is less
+test char.step_without_edge {largest_step ""} {6 100}
+test char.step_run_least {largest_step 1.01e-9} {6 100}
+test char.step_edge_least {largest_step 0.99e-9} {6 99}
+
+# Output slew of the sizing line at a load
+test char.edge_time {
+    format %.4g [char::edge_time {1e-10 1e3 5e-11 2e3} 1e-13]
+} 2.5e-10
+
 # Measure it with the characteriser
 proc characterised_delay {} {
     set cell [dict get $char::cells usg_ckpair_1]
@@ -509,9 +531,7 @@ test_error char.liberty_delay_garbled {
 } {cell_fall has no entry at index *}
 
 # Both fall delays near zero, within the Liberty tolerance
-test_miss char.clock_pair_fall_a_fine_step {fall_entry_holds CK0 CKA} 1 \
-    "the characteriser's 75 ps largest step puts the entry 2.4 ps off"
-test_miss char.clock_pair_fall_b_fine_step {fall_entry_holds CK1 CKB} 1 \
-    "the characteriser's 75 ps largest step puts the entry 2.4 ps off"
+test char.clock_pair_fall_a_fine_step {fall_entry_holds CK0 CKA} 1
+test char.clock_pair_fall_b_fine_step {fall_entry_holds CK1 CKB} 1
 
 file delete -force $work

@@ -350,7 +350,7 @@ proc liberty_energy {path vdd ramp} {
 test shift.liberty_lookup {
     set table [liberty_table [specify::read_liberty [file join $root lib usg_tt.lib]] usg_ckpair_1 CKA internal_power CK0 rise_power]
     list [look_up $table 0.05 0.002] [format %.4f [look_up $table 0.10 0.002]]
-} {0.25032 0.2906}
+} {0.25039 0.2906}
 test_error shift.liberty_missing_pin {
     liberty_capacitance [specify::read_liberty [file join $root lib usg_tt.lib]] usg_dicedff_1 DE
 } {Liberty cell usg_dicedff_1 has 0 groups DE}
