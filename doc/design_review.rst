@@ -703,3 +703,7 @@ Faults found after landing
        past the 2 ps tolerance
      - A logic cell's largest time step is at most a tenth of its output
        slew. The characteriser's tests re-simulate both entries.
+   * - The macro's page listed shift clocks up to 400 MHz without the clock
+       at which its hardness holds
+     - The page states the low clock phase with which hardness holds, and
+       a strike that loses the bit at 400 MHz.

@@ -232,6 +232,11 @@ with two workers for ``macro_strike`` at each corner.
      - 878.0 s
      - 836.0 s
 
+These clocks hold without strikes. Hardness is shown only with a low clock
+phase of at least 3.4 ns, the window of the strike study's cases, and at
+400 MHz at tt a 1.04 pC strike on CKA just after the falling edge of CK
+loses the bit.
+
 The energy is over the stretch target of 3.0 pJ at both corners. The sum of
 the leaf cells' internal energies and pin capacitances from the typical
 Liberty file gives 4.534 pJ at tt, 7% under the run, in the test
