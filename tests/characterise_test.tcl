@@ -302,6 +302,15 @@ test char.falling_leakage_states {
     lmap state [char::flop_states [dict get $char::cells usg_dicedff_1]] {dict get $state nodesets X0}
 } {0 1 0 1 0 0 1 1}
 
+# Write and run a deck, return its measured delay
+proc deck_delay {folder name deck} {
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel $deck
+    close $channel
+    set output [bench::run_ngspice $folder $name.sp $name.log]
+    dict get [bench::parse_measures $output delay] delay
+}
+
 # Clock pair at the middle slew and 50 fF: CKA rising from CK0 falling, by
 # the characteriser and by a deck written here with its own source and measure
 set slew 0.4e-9
@@ -361,12 +370,8 @@ proc independent_delay {} {
         ".meas tran delay trig v(clock) val=1.65 fall=1 targ v(line_a) val=1.65 rise=1" \
         ".tran 1p 6n" \
         ".end"] \n]
-    set channel [open [file join $folder independent.sp] w]
-    puts $channel $deck
-    close $channel
     puts "  characterise: running the independent deck"
-    set output [bench::run_ngspice $folder independent.sp independent.log]
-    dict get [bench::parse_measures $output delay] delay
+    deck_delay $folder independent $deck
 }
 
 # Agree within 3% or 2 ps, which a factor of 2 or the falling edge would break
@@ -413,12 +418,8 @@ proc independent_capture {} {
         ".meas tran delay trig v(clock) val=1.65 rise=2 targ v(out) val=1.65 rise=1" \
         ".tran 1p 13n" \
         ".end"] \n]
-    set channel [open [file join $folder independent.sp] w]
-    puts $channel $deck
-    close $channel
     puts "  characterise: running the independent flip-flop deck"
-    set output [bench::run_ngspice $folder independent.sp independent.log]
-    dict get [bench::parse_measures $output delay] delay
+    deck_delay $folder independent $deck
 }
 
 # Agree within 3% or 2 ps, which a capture on the falling edge would break
@@ -497,12 +498,8 @@ proc fine_fall_delay {input output} {
         ".meas tran delay trig v(clock) val=1.65 rise=1 targ v([dict get $connections $output]) val=1.65 fall=1" \
         ".tran 0.1p 4n 0 1p" \
         ".end"] \n]
-    set channel [open [file join $folder fine.sp] w]
-    puts $channel $deck
-    close $channel
     puts "  characterise: re-simulating $input to $output at a 1 ps step"
-    set output [bench::run_ngspice $folder fine.sp fine.log]
-    dict get [bench::parse_measures $output delay] delay
+    deck_delay $folder fine $deck
 }
 
 # Compare one fall delay with its Liberty entry
