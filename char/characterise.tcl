@@ -926,7 +926,11 @@ proc char::settle_time {fit load} {
 # Output slew at a load, from the sizing runs
 proc char::edge_time {fit load} {
     lassign $fit delay_base delay_slope slew_base slew_slope
-    expr {$slew_base + $slew_slope * $load}
+    set edge [expr {$slew_base + $slew_slope * $load}]
+    if {$edge <= 0} {
+        error "the sizing line gives no output slew at [number $load] F"
+    }
+    return $edge
 }
 
 # Delay and slew lines

@@ -336,10 +336,13 @@ test char.step_without_edge {largest_step ""} {6 100}
 test char.step_run_least {largest_step 1.01e-9} {6 100}
 test char.step_edge_least {largest_step 0.99e-9} {6 99}
 
-# Output slew of the sizing line at a load
+# Output slew of the sizing line at a load, and a line without one
 test char.edge_time {
     format %.4g [char::edge_time {1e-10 1e3 5e-11 2e3} 1e-13]
 } 2.5e-10
+test_error char.edge_time_zero {
+    char::edge_time {1e-10 1e3 0.0 0.0} 1e-13
+} {the sizing line gives no output slew at 1e-13 F}
 
 # Measure it with the characteriser
 proc characterised_delay {} {
