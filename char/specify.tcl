@@ -214,6 +214,20 @@ proc specify::next_state {cell state} {
     string map {! ~ * &} $expression
 }
 
+# Return the one group of a list that has a name
+proc specify::named {groups name what} {
+    set found {}
+    foreach group $groups {
+        if {[lindex [dict get $group names] 0] eq $name} {
+            lappend found $group
+        }
+    }
+    if {[llength $found] != 1} {
+        error "Liberty $what has [llength $found] groups $name"
+    }
+    lindex $found 0
+}
+
 # Return the pins of a cell, those of its buses included
 proc specify::pins {cell} {
     set found [children $cell pin]

@@ -444,30 +444,12 @@ proc within_tolerance {value reference} {
     expr {abs($value - $reference) <= max(0.05 * abs($reference), 2e-12)}
 }
 
-# Find one named group among a group's children
-proc named_child {group kind name} {
-    foreach child [specify::children $group $kind] {
-        if {[lindex [dict get $child names] 0] eq $name} {
-            return $child
-        }
-    }
-    error "no $kind $name"
-}
-
 # Read one delay entry of a Liberty file, in seconds
 proc liberty_delay {path cell output related table slew load} {
     set library [specify::read_liberty $path]
     set templates [specify::templates $library]
-    set group [named_child $library cell $cell]
-    set pin {}
-    foreach candidate [specify::pins $group] {
-        if {[lindex [dict get $candidate names] 0] eq $output} {
-            set pin $candidate
-        }
-    }
-    if {$pin eq ""} {
-        error "cell $cell has no pin $output"
-    }
+    set group [specify::named [specify::children $library cell] $cell library]
+    set pin [specify::named [specify::pins $group] $output "cell $cell"]
     foreach timing [specify::children $pin timing] {
         set attributes [dict get $timing attributes]
         if {[dict exists $attributes related_pin] && [dict get $attributes related_pin] eq $related} {

@@ -281,10 +281,7 @@ test macro_char.header_types_small {header_types small_shift [small_block]} {bus
 # the first state, and the checks of each data bit
 set shift [specify::read_liberty [file join $cases small_shift.lib]]
 proc shift_cell {name} {
-    foreach cell [specify::children $::shift cell] {
-        if {[lindex [dict get $cell names] 0] eq $name} {return $cell}
-    }
-    error "no cell $name"
+    specify::named [specify::children $::shift cell] $name library
 }
 test macro_char.specify_bus {
     specify::cell_lines [shift_cell small_shift_2] [specify::templates $shift]

@@ -169,21 +169,10 @@ test_error shift.session_without_macro {
     if {$status} {error $message}
 } {ngspice reported "*no such vector*"*}
 
-# Return the one child group of a kind and name
-proc liberty_named {groups what name} {
-    set found [lmap group $groups {
-        expr {[lindex [dict get $group names] 0] eq $name ? $group : [continue]}
-    }]
-    if {[llength $found] != 1} {
-        error "Liberty $what has [llength $found] groups $name"
-    }
-    return [lindex $found 0]
-}
-
 # Return a pin of a cell, a bus bit's included
 proc liberty_pin {library cell pin} {
-    set body [liberty_named [specify::children $library cell] library $cell]
-    liberty_named [specify::pins $body] "cell $cell" $pin
+    set body [specify::named [specify::children $library cell] $cell library]
+    specify::named [specify::pins $body] $pin "cell $cell"
 }
 
 # Return a pin's capacitance in pF

@@ -8,16 +8,23 @@ file delete -force $work
 
 # Return the cell of a library by name
 proc cell_of {library name} {
-    foreach cell [specify::children $library cell] {
-        if {[lindex [dict get $cell names] 0] eq $name} {
-            return $cell
-        }
-    }
-    error "no cell $name"
+    specify::named [specify::children $library cell] $name library
 }
 
 set small [specify::read_liberty [file join $cases small.lib]]
 set small_templates [specify::templates $small]
+
+# One named group, none and two
+test specify.named_one {
+    dict get [cell_of $small small_inv_1] names
+} small_inv_1
+test_error specify.named_none {
+    cell_of $small small_inv_2
+} {Liberty library has 0 groups small_inv_2}
+test_error specify.named_two {
+    set cell [cell_of $small small_inv_1]
+    specify::named [list $cell $cell] small_inv_1 library
+} {Liberty library has 2 groups small_inv_1}
 
 # Delays of an inverter at 0.4 ns and the middle load
 test specify.combinational {
